@@ -1,0 +1,59 @@
+# =============================================================================
+# Makefile  Build and check of the dsm library
+# =============================================================================
+
+CELLS    := dsm_inv_2 dsm_tap_1 dsm_tie_1
+BUILD    := build
+MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+MAGIC    := magic -dnull -noconsole -rcfile $(MAGICRC)
+TEMPLATE := tech/dsm_template.tcl tech/dsm_layers.tcl tech/build_cell.tcl
+
+GDS := $(CELLS:%=$(BUILD)/gds/%.gds)
+
+.PHONY: all cells extract views check test signoff clean
+
+all: cells extract views
+
+# -----------------------------------------------------------------------------
+# Layouts
+# -----------------------------------------------------------------------------
+
+cells: $(GDS)
+
+.SECONDEXPANSION:
+$(BUILD)/gds/%.gds: cells/$$*/$$*.tcl $(TEMPLATE)
+	@rm -rf $(BUILD)/run/$* && mkdir -p $(BUILD)/run/$*
+	cd $(BUILD)/run/$* && DSM_CELL=$* DSM_BUILD=$(abspath $(BUILD)) \
+	    $(MAGIC) $(abspath tech/build_cell.tcl) > magic.log 2>&1 \
+	    || { tail -5 magic.log; exit 1; }
+	@grep -q "build_cell:" $(BUILD)/run/$*/magic.log && { cat $(BUILD)/run/$*/magic.log; exit 1; } || true
+	@test -s $@
+
+# -----------------------------------------------------------------------------
+# Extraction and views
+# -----------------------------------------------------------------------------
+
+extract: cells
+	signoff extract signoff/dsm.toml $(CELLS)
+
+views: cells
+	@for cell in $(CELLS); do \
+	    cmp -s $(BUILD)/lef/$$cell.lef cells/$$cell/$$cell.lef \
+	        || { echo "views: $$cell.lef differs from the committed LEF"; exit 1; }; \
+	done
+	@echo "views: $(words $(CELLS)) LEF files equal the committed ones"
+
+# -----------------------------------------------------------------------------
+# Tests and sign-off
+# -----------------------------------------------------------------------------
+
+test:
+	tclsh tests/all.tcl
+
+signoff: cells
+	signoff run signoff/dsm.toml
+
+check: test signoff
+
+clean:
+	rm -rf $(BUILD)
