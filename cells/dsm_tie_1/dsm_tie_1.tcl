@@ -2,10 +2,16 @@
 # dsm_tie_1.tcl  Layout of the tie-high and tie-low cell
 # =============================================================================
 
+# Both devices are widened from 0.42 um until the tie_dc figures stay 25 %
+# inside their 20 mV limit at all five process corners (see the datasheet).
+namespace eval dsm_tie_1 {
+    variable width 0.54
+}
+
 proc dsm_tie_1 {} {
     dsm::cell_begin dsm_tie_1 1.84
     set top [dsm::const row_height]
-    set w   [dsm::const least_width]
+    set w   $dsm_tie_1::width
 
     # HI: pfet with its gate held at VGND
     set p [dsm::mos pfet 1.025 [expr {$top - 0.40 - $w}] $w {{c 0 4.93} g c}]
