@@ -10,7 +10,7 @@ TEMPLATE := tech/dsm_template.tcl tech/dsm_layers.tcl tech/build_cell.tcl
 
 GDS := $(CELLS:%=$(BUILD)/gds/%.gds)
 
-.PHONY: all cells extract views check test signoff clean
+.PHONY: all cells extract views check test corners signoff clean
 
 all: cells extract views
 
@@ -47,13 +47,17 @@ views: cells
 # Tests and sign-off
 # -----------------------------------------------------------------------------
 
-test:
+test: extract
 	tclsh tests/all.tcl
+
+# signoff signs off tt and ss; the own runs below add ff, sf and fs
+corners: extract
+	tclsh bench/corners.tcl tie_dc
 
 signoff: cells
 	signoff run signoff/dsm.toml
 
-check: test signoff
+check: test corners signoff
 
 clean:
 	rm -rf $(BUILD)

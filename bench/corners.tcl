@@ -1,0 +1,194 @@
+# =============================================================================
+# corners.tcl  A bench deck at all five process corners
+# =============================================================================
+
+# signoff signs off tt and ss only. This runner takes the same deck to ff, sf
+# and fs as well, on the netlists that `signoff extract` wrote, and holds each
+# figure to the specification rows that name it.
+
+namespace eval corners {
+    variable root    [file dirname [file dirname [file normalize [info script]]]]
+    variable process {tt ss ff sf fs}
+    variable vdd     0.5
+    variable temp    25
+}
+
+# -----------------------------------------------------------------------------
+# Specification rows
+# -----------------------------------------------------------------------------
+
+# Rows tied to another supply or to fewer corners (keys at or corners) are not
+# five-corner rows and are left to signoff.
+proc corners::spec_rows {path bench} {
+    if {![file readable $path]} {
+        error "corners: no limits file $path"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set rows {}
+    foreach block [lrange [regexp -all -inline -line -indices {^\[\[spec\]\]\s*$} $text] 0 end] {
+        lassign $block start
+        set rest [string range $text [expr {$start + 8}] end]
+        set next [string first "\n\[" $rest]
+        if {$next >= 0} { set rest [string range $rest 0 $next] }
+        set row [dict create]
+        foreach line [split $rest "\n"] {
+            if {[regexp {^\s*(\w+)\s*=\s*(.*?)\s*$} $line -> key value]} {
+                dict set row $key [string trim $value {"}]
+            }
+        }
+        if {![dict exists $row figure] || ![dict exists $row name]} {
+            error "corners: a spec row in $path has no name or figure"
+        }
+        if {[dict exists $row at] || [dict exists $row corners]} { continue }
+        lassign [split [dict get $row figure] .] owner figure
+        if {$owner ne $bench} { continue }
+        foreach key {min max} {
+            if {[dict exists $row $key] && ![string is double -strict [dict get $row $key]]} {
+                error "corners: row [dict get $row name] has $key '[dict get $row $key]'"
+            }
+        }
+        dict set row figure $figure
+        lappend rows $row
+    }
+    return $rows
+}
+
+# -----------------------------------------------------------------------------
+# Output of one run
+# -----------------------------------------------------------------------------
+
+proc corners::figures {output names} {
+    foreach line [split $output "\n"] {
+        if {[regexp {^\s*(Error|error)\y} $line]} {
+            error "corners: ngspice reported '[string trim $line]'"
+        }
+    }
+    set found [dict create]
+    foreach name $names {
+        set lines [regexp -all -inline -line "^\\s*$name\\s*=\\s*(\\S+)\\s*\$" $output]
+        if {[llength $lines] == 0} {
+            error "corners: the run printed no $name"
+        }
+        foreach {-> value} $lines {
+            if {![string is double -strict $value]} {
+                error "corners: $name = '$value' is no number"
+            }
+            dict lappend found $name $value
+        }
+    }
+    return $found
+}
+
+# A figure meets its row when it lies within min and max.
+proc corners::judge {row value} {
+    if {[dict exists $row min] && $value < [dict get $row min]} { return miss }
+    if {[dict exists $row max] && $value > [dict get $row max]} { return miss }
+    return met
+}
+
+# -----------------------------------------------------------------------------
+# Runs
+# -----------------------------------------------------------------------------
+
+proc corners::deck {bench corner} {
+    variable root
+    variable vdd
+    variable temp
+    global env
+    set path [file join $root bench $bench.sp]
+    if {![file readable $path]} {
+        error "corners: no deck $path"
+    }
+    set netlists [lsort [glob -nocomplain [file join $root build extracted *.spice]]]
+    if {[llength $netlists] == 0} {
+        error "corners: no extracted netlists; run make extract"
+    }
+    set channel [open $path]
+    set body [lrange [split [read $channel] "\n"] 1 end]
+    close $channel
+    set lines [list "* $bench at $corner, $vdd V, $temp C"]
+    lappend lines ".lib \"$env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice\" $corner"
+    lappend lines ".temp $temp" ".param vdd=$vdd"
+    foreach netlist $netlists {
+        lappend lines ".include \"$netlist\""
+    }
+    return [join [concat $lines $body] "\n"]
+}
+
+proc corners::run {bench names} {
+    variable root
+    variable process
+    if {[auto_execok ngspice] eq ""} {
+        error "corners: ngspice is not on PATH"
+    }
+    set results [dict create]
+    foreach corner $process {
+        set folder [file join $root build corners $bench $corner]
+        file delete -force $folder
+        file mkdir $folder
+        set channel [open [file join $folder .spiceinit] w]
+        puts $channel "set ngbehavior=hsa\nset num_threads=1"
+        close $channel
+        set channel [open [file join $folder run.sp] w]
+        puts $channel [deck $bench $corner]
+        close $channel
+        set here [pwd]
+        cd $folder
+        set status [catch {exec ngspice -b run.sp 2>@1} output]
+        cd $here
+        set channel [open [file join $folder run.out] w]
+        puts $channel $output
+        close $channel
+        if {$status} {
+            error "corners: ngspice failed at $corner, see [file join $folder run.out]"
+        }
+        dict set results $corner [figures $output $names]
+    }
+    return $results
+}
+
+# -----------------------------------------------------------------------------
+# Report
+# -----------------------------------------------------------------------------
+
+proc corners::main {bench} {
+    variable root
+    variable process
+    set rows [spec_rows [file join $root signoff dsm.limits.toml] $bench]
+    if {[llength $rows] == 0} {
+        error "corners: no five-corner specification row names $bench"
+    }
+    set names {}
+    foreach row $rows { lappend names [dict get $row figure] }
+    set results [run $bench [lsort -unique $names]]
+
+    set missed 0
+    puts [format "%-12s %-14s %s" row figure [join [lmap c $process {format %10s $c}] " "]]
+    foreach row $rows {
+        set line [format "%-12s %-14s" [dict get $row name] [dict get $row figure]]
+        foreach corner $process {
+            foreach value [dict get $results $corner [dict get $row figure]] {
+                set mark [expr {[judge $row $value] eq "met" ? " " : "*"}]
+                append line [format " %9.4g%s" $value $mark]
+                if {$mark eq "*"} { incr missed }
+            }
+        }
+        puts $line
+    }
+    puts "corners: $bench, [llength $rows] rows at [llength $process] corners, $missed outside (*)"
+    return $missed
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[llength $argv] != 1} {
+        puts stderr "usage: tclsh bench/corners.tcl BENCH"
+        exit 2
+    }
+    if {[catch {corners::main [lindex $argv 0]} missed]} {
+        puts stderr $missed
+        exit 1
+    }
+    exit [expr {$missed > 0}]
+}
