@@ -40,7 +40,7 @@ proc dsm::on_grid {value what} {
     if {abs($steps - round($steps)) > $epsilon} {
         error "dsm: $what [fmt $value] um is off the [const grid] um grid"
     }
-    return [expr {round($steps) * [const grid]}]
+    return [expr {round($steps) / double(round(1.0 / [const grid]))}]
 }
 
 # -----------------------------------------------------------------------------
@@ -319,14 +319,14 @@ proc dsm::mos {kind x0 y0 width terms} {
     set x1 [expr {$x + ($previous eq "c" ? $enc : [const diff_past_gate])}]
 
     # diffusion, gates and contacts
-    rect $diff $x0 $y0 $x1 $y1
-    set result [dict create diff [list $x0 $y0 $x1 $y1] gates {} contacts {}]
+    set box [rect $diff $x0 $y0 $x1 $y1]
+    set result [dict create diff $box gates {} contacts {}]
     foreach step $plan {
         lassign $step type gx0 gx1 term
         if {$type eq "g"} {
             rect poly $gx0 [expr {$y0 - $endcap}] $gx1 [expr {$y1 + $endcap}]
-            rect $kind $gx0 $y0 $gx1 $y1
-            dict lappend result gates [list $gx0 $gx1]
+            set gate [rect $kind $gx0 $y0 $gx1 $y1]
+            dict lappend result gates [list [lindex $gate 0] [lindex $gate 2]]
         } else {
             set ylo [expr {$y0 + $enc_y}]
             set yhi [expr {$y1 - $enc_y}]
