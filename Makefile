@@ -47,15 +47,18 @@ views: cells
 # Tests and sign-off
 # -----------------------------------------------------------------------------
 
+# Each stage prints its wall time, so that the CI budget is kept from runs.
+STAMP = echo "stage $@: $$(( $$(date +%s) - start )) s on $$(nproc) cores"
+
 test: extract
-	tclsh tests/all.tcl
+	@start=$$(date +%s); tclsh tests/all.tcl; status=$$?; $(STAMP); exit $$status
 
 # signoff signs off tt and ss; the own runs below add ff, sf and fs
 corners: extract
-	tclsh bench/corners.tcl tie_dc
+	@start=$$(date +%s); tclsh bench/corners.tcl tie_dc; status=$$?; $(STAMP); exit $$status
 
 signoff: cells
-	signoff run signoff/dsm.toml
+	@start=$$(date +%s); signoff run signoff/dsm.toml; status=$$?; $(STAMP); exit $$status
 
 check: test corners signoff
 

@@ -1,0 +1,147 @@
+.. ============================================================================
+.. design_review.rst  Findings of the design review and their coverage
+.. ============================================================================
+
+=====================================
+dsm Library: Design Review Findings
+=====================================
+
+1. Scope
+========
+
+This table carries every finding of the Design Review of the dsm Architecture,
+section 2, and every hazard of its section 3, in the library's own terms. Each row
+gives the failing case, the severity, the fix in the design, and the test or run
+that covers it now. Where the covering part is not built yet, the row names the
+step of the plan (the architecture, section 13) that adds it, and the part stands
+in ``signoff/pending``.
+
+2. Findings
+===========
+
+The review's findings are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 7 30 33
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A tap pitch from mid-span alone, passed as ``tapcell -distance``, leaves the
+       first taps of a row 27.6 um in (55.7 um in flipped rows), past the 14.915 um
+       that Magic's LU.2 and LU.3 rules reach.
+     - high
+     - The tap datasheet derives the distance from both the mid-span and the row
+       start, as a whole number of sites.
+     - ``tests/tap_reach.test`` on tap positions from OpenROAD runs of
+       ``cells/dsm_tap_1/tap_rows.tcl``. Magic's full rules on the routed block,
+       in the signoff check ``routed``, come in step 4.
+   * - R2
+     - Cells with no role in the MAC logic, spares and port diodes are missing from
+       the routed block, and ``routed`` fails.
+     - high
+     - Every row cell has a stated role in the block, and spares and port diodes
+       carry ``keep``.
+     - The signoff check ``routed``, from step 4 on.
+   * - R3
+     - The CI run fits 60 minutes on 8 cores only.
+     - high
+     - The budget is kept in core-minutes for 2 cores, and every stage prints its
+       wall time and core count.
+     - ``.ci/run`` prints the wall time of each stage and of ``make test``,
+       ``make corners`` and ``make signoff``.
+   * - R4
+     - A fixed settle window measures the window and not the cell.
+     - high
+     - Levels come from DC operating points, and study time bases from delays
+       measured at that supply and corner.
+     - ``bench/tie_dc.sp`` and ``bench/inv2_sizing.sp`` read DC operating points
+       and DC sweeps only. The levels benches come in step 3 and the study in
+       step 9.
+   * - R5
+     - A full adder whose inner nodes are S and CO gives S = CO = 1 for all-zero
+       inputs.
+     - medium
+     - The inner nodes are !S and !CO.
+     - The signoff check ``logic`` on ``dsm_fa_2``, in step 5.
+   * - R6
+     - A fault build that extracts stops at its own LVS mismatch, and a fault with
+       no build leaves the clean GDS in place.
+     - medium
+     - Every fault's build is ``make cells``, which redraws the layouts and nothing
+       else.
+     - The signoff check ``faults`` with ``tie_lo_contact_removed``.
+   * - R7
+     - The default gmin adds 0.5 pA at 0.5 V, more than the leakage of the diode and
+       the decap.
+     - medium
+     - Leakage runs set gmin to 1e-15, and the decap and diode figures are held to
+       hand calculations.
+     - ``bench/tie_dc.sp`` and the sizing bench set gmin to 1e-15. The decap and
+       diode benches with their hand checks come in step 6.
+   * - R8
+     - Under the template's lvtn, Magic reads an n-diode as the lvt diode, and LVS
+       fails against a CDL that names the plain diode.
+     - medium
+     - The CDL of ``dsm_diode_2`` names ``sky130_fd_pr__diode_pw2nd_05v5_lvt``.
+     - The signoff check ``lvs`` on ``dsm_diode_2``, in step 6. The lvtn band over
+       the lower half is drawn by the template (``tests/template.test``, hints-1).
+   * - R9
+     - Select lines drive 9 to 12 inputs, and no check holds the routed nets to the
+       Liberty limits.
+     - medium
+     - The block flow fails on an OpenSTA slew or capacitance violation at either
+       corner and on a ``check_antennas`` violation.
+     - The block flow's tests, in step 4.
+
+3. Hazards
+==========
+
+The hazards found by simulation before the review are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 30 35
+
+   * - ID
+     - Case
+     - Design answer
+     - Covered by
+   * - H1
+     - An input passed to the output fights the restoring pull-down and latches B
+       low at sf.
+     - Inputs drive gates only, and passed data comes from an inner inverter.
+     - The levels benches at sf and fs through ``bench/corners.tcl``, which runs a
+       bench at all five process corners, in step 3. The runner serves the tie
+       bench now.
+   * - H2
+     - An nfet_01v8_lvt under 0.42 um has no model bin, and Magic flags
+       diff/tap.2.
+     - The least width is 0.42 um.
+     - ``tests/template.test`` (mos-2 and mos-3 refuse 0.415 um and 0.36 um) and the
+       signoff check ``drc``.
+   * - H3
+     - MD = 127 with 2MD gives 254, which does not fit 8 signed bits.
+     - Partial products are 9 bits wide.
+     - The extremes among the Icarus vectors, in step 7.
+   * - H4
+     - At ss and 0.5 V the cold corner is the slow one.
+     - The library datasheet states that the 25 C slow Liberty is not the worst
+       timing corner.
+     - The library datasheet, in step 10.
+   * - H5
+     - A tie output with no load reads 0 V at DC, so a removed LO contact would
+       pass.
+     - The 1 nA load toward the other rail is part of the specification.
+     - The rows ``tie_hi_dc`` and ``tie_lo_dc`` and the fault
+       ``tie_lo_contact_removed``, which the signoff check ``faults`` catches in
+       ``tie_lo_dc``.
+   * - H6
+     - With a transmission gate passing B, a removed AND pull-up leaves the DC level
+       full.
+     - The high output of ``dsm_and2_2`` comes from the restoring pull-up.
+     - The row ``and2_swing`` and the fault ``and2_pullup_removed``, in step 3.

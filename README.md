@@ -1,0 +1,57 @@
+# deepsub-maccells
+
+The dsm library is a set of SKY130 standard cells for a 0.5 V supply, drawn for the
+critical path of a near-threshold multiply-accumulate block. Each cell is drawn by a
+Magic Tcl procedure on a 5.44 um row of `dsm_site`, has a hand-written CDL schematic,
+and its LEF is written by Magic from the layout. Logic uses the lvt nfet and the
+standard pfet of the kit at L = 0.15 um and at least 0.42 um wide.
+
+This release holds the row template and three cells.
+
+| Cell        | Function               | Size (sites) |
+|-------------|------------------------|-------------:|
+| `dsm_inv_2` | Y = !A, drive 2        | 3            |
+| `dsm_tap_1` | well ties, end cap     | 2            |
+| `dsm_tie_1` | HI = 1, LO = 0         | 4            |
+
+## Set-up
+
+On a fresh machine, from the repository root:
+
+    make all      # every view: layouts, extracted netlists, LEF compared with the committed LEF
+    make check    # tcltest suites, the five-corner bench runs, then signoff run signoff/dsm.toml
+
+`make check` ends with the last line of `signoff`. Only `SIGNOFF PASS` is signed off.
+`SIGNOFF OPEN` means that every failing item stands in `signoff/pending`, the list of
+what is not built or not met yet.
+
+## Tools
+
+The project needs the machine's `signoff` command, which judges the layouts, the
+schematics, the LEF and the specification rows, and these tools.
+
+| Tool                | Use                                                     |
+|---------------------|---------------------------------------------------------|
+| Magic               | layout from Tcl, GDS, LEF, and extraction inside signoff|
+| netgen              | LVS inside signoff                                      |
+| ngspice             | benches, sizing and corner runs                         |
+| KLayout             | the kit's DRC deck inside signoff                       |
+| OpenROAD            | tap placement runs for the tap datasheet                |
+| tclsh and tcltest   | drivers and unit tests                                  |
+| make                | the build                                               |
+
+The kit is sky130A under `$PDK_ROOT`, with the combined ngspice models. No package
+is replaced by another.
+
+## Layout of the repository
+
+| Path                     | Contents                                              |
+|--------------------------|-------------------------------------------------------|
+| `tech/`                  | site LEF, template procedures, layer constants        |
+| `cells/NAME/`            | layout Tcl, CDL, committed LEF, datasheet notes       |
+| `bench/`                 | SPICE benches and their Tcl drivers                   |
+| `signoff/`               | `dsm.toml`, the locked `dsm.limits.toml`, `pending`   |
+| `tests/`                 | tcltest suites, `cases/`, `fixtures/`, `faults/`      |
+| `doc/`                   | library documents, among them the design review table |
+
+Everything built goes under `build/`, which is not committed.
