@@ -8,9 +8,11 @@ MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC    := magic -dnull -noconsole -rcfile $(MAGICRC)
 TEMPLATE := tech/dsm_template.tcl tech/dsm_layers.tcl tech/build_cell.tcl
 
-GDS := $(CELLS:%=$(BUILD)/gds/%.gds)
+GDS       := $(CELLS:%=$(BUILD)/gds/%.gds)
+CDL       := $(foreach cell,$(CELLS),cells/$(cell)/$(cell).cdl)
+EXTRACTED := $(CELLS:%=$(BUILD)/extracted/%.spice)
 
-.PHONY: all cells extract views check test corners signoff clean
+.PHONY: all cells extract views check test corners sizing signoff clean
 
 all: cells extract views
 
@@ -33,7 +35,9 @@ $(BUILD)/gds/%.gds: cells/$$*/$$*.tcl $(TEMPLATE)
 # Extraction and views
 # -----------------------------------------------------------------------------
 
-extract: cells
+extract: $(EXTRACTED)
+
+$(EXTRACTED) &: $(GDS) $(CDL) signoff/dsm.toml
 	signoff extract signoff/dsm.toml $(CELLS)
 
 views: cells
@@ -57,10 +61,22 @@ test: extract
 corners: extract
 	@start=$$(date +%s); tclsh bench/corners.tcl tie_dc; status=$$?; $(STAMP); exit $$status
 
+# The sizing bench writes its table afresh; a table that moves must be committed.
+sizing:
+	@start=$$(date +%s); tclsh bench/inv2_sizing.tcl \
+	    && git diff --exit-code -- cells/dsm_inv_2/sizing.rst; status=$$?; $(STAMP); exit $$status
+
 signoff: cells
 	@start=$$(date +%s); signoff run signoff/dsm.toml; status=$$?; $(STAMP); exit $$status
 
-check: test corners signoff
+# Tests and sign-off both run whatever the other gives, and either fails check.
+check: extract
+	@status=0; \
+	$(MAKE) --no-print-directory test    || status=1; \
+	$(MAKE) --no-print-directory corners || status=1; \
+	$(MAKE) --no-print-directory sizing  || status=1; \
+	$(MAKE) --no-print-directory signoff || status=1; \
+	exit $$status
 
 clean:
 	rm -rf $(BUILD)

@@ -4,7 +4,7 @@
 
 # Finger widths come from the sizing table in the inverter datasheet.
 namespace eval dsm_inv_2 {
-    variable nfet_width 1.26
+    variable nfet_width 1.20
     variable pfet_width 0.42
 }
 
