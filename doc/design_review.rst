@@ -36,10 +36,12 @@ The review's findings are listed below.
        that Magic's LU.2 and LU.3 rules reach.
      - high
      - The tap datasheet derives the distance from both the mid-span and the row
-       start, as a whole number of sites.
+       start, as a whole number of sites. It chooses 14.26 um (31 sites), with
+       ``dsm_tap_1`` also as end cap at every row end.
      - ``tests/tap_reach.test`` on tap positions from OpenROAD runs of
-       ``cells/dsm_tap_1/tap_rows.tcl``. Magic's full rules on the routed block,
-       in the signoff check ``routed``, come in step 4.
+       ``cells/dsm_tap_1/tap_rows.tcl`` and on a Magic probe of the 14.915 um
+       reach. Magic's full rules on the routed block, in the signoff check
+       ``routed``, come in step 4.
    * - R2
      - Cells with no role in the MAC logic, spares and port diodes are missing from
        the routed block, and ``routed`` fails.
@@ -59,9 +61,10 @@ The review's findings are listed below.
      - high
      - Levels come from DC operating points, and study time bases from delays
        measured at that supply and corner.
-     - ``bench/tie_dc.sp`` and ``bench/inv2_sizing.sp`` read DC operating points
-       and DC sweeps only. The levels benches come in step 3 and the study in
-       step 9.
+     - ``bench/tie_dc.sp``, ``bench/inv2_levels.sp`` (row ``inv2_045``) and
+       ``bench/inv2_sizing.sp`` read DC operating points and DC sweeps only. The
+       levels benches of the other logic cells come in steps 3 and 5, and the
+       study in step 9.
    * - R5
      - A full adder whose inner nodes are S and CO gives S = CO = 1 for all-zero
        inputs.
