@@ -25,10 +25,14 @@ cells: $(GDS)
 .SECONDEXPANSION:
 $(BUILD)/gds/%.gds: cells/$$*/$$*.tcl $(TEMPLATE)
 	@rm -rf $(BUILD)/run/$* && mkdir -p $(BUILD)/run/$*
-	cd $(BUILD)/run/$* && DSM_CELL=$* DSM_BUILD=$(abspath $(BUILD)) \
-	    $(MAGIC) $(abspath tech/build_cell.tcl) > magic.log 2>&1 \
-	    || { tail -5 magic.log; exit 1; }
-	@grep -q "build_cell:" $(BUILD)/run/$*/magic.log && { cat $(BUILD)/run/$*/magic.log; exit 1; } || true
+	@for step in draw views; do \
+	    echo "magic $* $$step"; \
+	    ( cd $(BUILD)/run/$* && DSM_CELL=$* DSM_STEP=$$step DSM_BUILD=$(abspath $(BUILD)) \
+	        $(MAGIC) $(abspath tech/build_cell.tcl) > $$step.log 2>&1 ) \
+	        || { tail -5 $(BUILD)/run/$*/$$step.log; exit 1; }; \
+	    if grep -q "build_cell:" $(BUILD)/run/$*/$$step.log; then \
+	        cat $(BUILD)/run/$*/$$step.log; exit 1; fi; \
+	done
 	@test -s $@
 
 # -----------------------------------------------------------------------------

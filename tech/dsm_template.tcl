@@ -444,13 +444,54 @@ proc dsm::emit_magic {} {
     set_box 0 0 $width $height
 }
 
-proc dsm::write_views {folder} {
+proc dsm::save_layout {folder} {
     variable cell
     set name [dict get $cell name]
-    foreach sub {gds mag lef} {
+    file mkdir [file join $folder mag]
+    magic::save [file join $folder mag $name]
+    write_hints [file join $folder mag $name.mag]
+}
+
+# GDS and LEF are written from the saved .mag in a second Magic run, so that
+# the views cannot differ from the layout file.
+proc dsm::write_views {name folder} {
+    foreach sub {gds lef} {
         file mkdir [file join $folder $sub]
     }
+    magic::drc off
+    magic::load [file join $folder mag $name]
     magic::gds write [file join $folder gds $name.gds]
     magic::lef write [file join $folder lef $name.lef]
-    magic::save [file join $folder mag $name]
+}
+
+# Magic 8.3.629 saves mask hints set by the property command with no values,
+# and the GDS of dsm_tap_1 written in its drawing session lost two of its three
+# nsdm hints. The saved file therefore gets the values in its own units, and
+# the views are written from that file.
+proc dsm::write_hints {path} {
+    variable cell
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set unit 0.01
+    if {[regexp -line {^magscale\s+(\d+)\s+(\d+)$} $text -> numerator denominator]} {
+        set unit [expr {0.01 * $numerator / $denominator}]
+    }
+    set merged [dict create]
+    foreach hint [dict get $cell hints] {
+        lassign $hint layer x0 y0 x1 y1
+        foreach value [list $x0 $y0 $x1 $y1] {
+            dict lappend merged $layer [expr {round($value / $unit)}]
+        }
+    }
+    dict for {layer values} $merged {
+        set count [regsub -line "^string MASKHINTS_$layer\\s*\$" $text \
+            "string MASKHINTS_$layer [join $values]" text]
+        if {$count != 1} {
+            error "dsm: $path holds no empty MASKHINTS_$layer line to fill"
+        }
+    }
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
 }

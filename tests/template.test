@@ -221,4 +221,38 @@ test const-4 {a constant removed from the table fails where it is used} -body {
     list $code $message
 } -result {1 {dsm: no layer constant 'least_width'}}
 
+# -----------------------------------------------------------------------------
+# Saved layouts
+# -----------------------------------------------------------------------------
+
+# Magic saves property-set mask hints with no values; the build fills them in,
+# and the GDS and LEF are written from the saved file.
+foreach name {dsm_inv_2 dsm_tap_1 dsm_tie_1} {
+    test views-$name "the saved $name.mag carries every implant hint" -body {
+        source [file join $root cells $name $name.tcl]
+        $name
+        set expected [dict create]
+        foreach hint [dict get [dsm::current] hints] {
+            lassign $hint layer x0 y0 x1 y1
+            foreach value [list $x0 $y0 $x1 $y1] {
+                dict lappend expected $layer [expr {round($value / 0.005)}]
+            }
+        }
+        set channel [open [file join $root build mag $name.mag]]
+        set text [read $channel]
+        close $channel
+        if {![regexp -line {^magscale 1 2$} $text]} {
+            error "$name.mag is not in 5 nm units"
+        }
+        set wrong {}
+        dict for {layer values} $expected {
+            if {![regexp -line "^string MASKHINTS_$layer (.*)\$" $text -> saved]
+                    || $saved ne [join $values]} {
+                lappend wrong $layer
+            }
+        }
+        set wrong
+    } -result {}
+}
+
 cleanupTests
