@@ -388,7 +388,8 @@ proc dsm::set_box {x0 y0 x1 y1} {
 }
 
 # Paint order matters: diffusion before poly, and the device types over the
-# gates after poly, so that Magic keeps the lvt nfet that the hint implies.
+# gates after poly, so that each gate becomes the lvt nfet or the pfet that
+# the generator named and not Magic's default nfet.
 proc dsm::emit_magic {} {
     variable cell
     set order {nwell pwell ndiff pdiff ptap ntap poly nfet pfet
