@@ -6,6 +6,8 @@
 # and fs as well, on the netlists that `signoff extract` wrote, and holds each
 # figure to the specification rows that name it.
 
+source [file join [file dirname [file normalize [info script]]] ngspice.tcl]
+
 namespace eval corners {
     variable root    [file dirname [file dirname [file normalize [info script]]]]
     variable process {tt ss ff sf fs}
@@ -60,25 +62,10 @@ proc corners::spec_rows {path bench} {
 # -----------------------------------------------------------------------------
 
 proc corners::figures {output names} {
-    foreach line [split $output "\n"] {
-        if {[regexp {^\s*(Error|error)\y} $line]} {
-            error "corners: ngspice reported '[string trim $line]'"
-        }
+    if {[catch {ngspice::figures $output $names} figures]} {
+        error "corners: $figures"
     }
-    set found [dict create]
-    foreach name $names {
-        set lines [regexp -all -inline -line "^\\s*$name\\s*=\\s*(\\S+)\\s*\$" $output]
-        if {[llength $lines] == 0} {
-            error "corners: the run printed no $name"
-        }
-        foreach {-> value} $lines {
-            if {![string is double -strict $value]} {
-                error "corners: $name = '$value' is no number"
-            }
-            dict lappend found $name $value
-        }
-    }
-    return $found
+    return $figures
 }
 
 # A figure meets its row when it lies within min and max.
@@ -117,34 +104,21 @@ proc corners::deck {bench corner} {
     return [join [concat $lines $body] "\n"]
 }
 
+# One run folder a corner, all corners at once, up to the core count.
 proc corners::run {bench names} {
     variable root
     variable process
-    if {[auto_execok ngspice] eq ""} {
-        error "corners: ngspice is not on PATH"
+    set paths {}
+    foreach corner $process {
+        lappend paths [ngspice::prepare_run [file join $root build corners $bench $corner] \
+            run.sp [deck $bench $corner]]
+    }
+    if {[catch {ngspice::run_decks $paths [exec nproc]} outputs]} {
+        error "corners: $outputs"
     }
     set results [dict create]
-    foreach corner $process {
-        set folder [file join $root build corners $bench $corner]
-        file delete -force $folder
-        file mkdir $folder
-        set channel [open [file join $folder .spiceinit] w]
-        puts $channel "set ngbehavior=hsa\nset num_threads=1"
-        close $channel
-        set channel [open [file join $folder run.sp] w]
-        puts $channel [deck $bench $corner]
-        close $channel
-        set here [pwd]
-        cd $folder
-        set status [catch {exec ngspice -b run.sp 2>@1} output]
-        cd $here
-        set channel [open [file join $folder run.out] w]
-        puts $channel $output
-        close $channel
-        if {$status} {
-            error "corners: ngspice failed at $corner, see [file join $folder run.out]"
-        }
-        dict set results $corner [figures $output $names]
+    foreach corner $process path $paths {
+        dict set results $corner [figures [dict get $outputs $path] $names]
     }
     return $results
 }

@@ -3,6 +3,7 @@
 # =============================================================================
 
 source [file join [file dirname [file dirname [file normalize [info script]]]] tech dsm_layers.tcl]
+source [file join [file dirname [file normalize [info script]]] ngspice.tcl]
 
 namespace eval sizing {
     variable root [file dirname [file dirname [file normalize [info script]]]]
@@ -19,9 +20,6 @@ namespace eval sizing {
     variable limit_mv   10.0
     variable high_share 0.9
     variable low_share  0.1
-
-    variable running 0
-    variable results
 }
 
 # -----------------------------------------------------------------------------
@@ -104,30 +102,16 @@ proc sizing::fill_deck {text library corner wn wp} {
     return $text
 }
 
-# Any error line fails the run, even when every figure was printed.
+# Each figure of the sizing deck is printed once.
 proc sizing::parse_figures {text names} {
-    set figures [dict create]
-    foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*error} $line]} {
-            error "sizing: ngspice reported '[string trim $line]'"
-        }
-        foreach name $names {
-            if {![regexp "^\\s*$name\\s*=" $line]} { continue }
-            if {![regexp "^\\s*$name\\s*=\\s*(\\S+)\\s*\$" $line -> value]
-                    || ![string is double -strict $value]
-                    || [catch {expr {abs($value) < 1e300}} finite] || !$finite} {
-                error "sizing: garbled line '[string trim $line]'"
-            }
-            if {[dict exists $figures $name]} {
-                error "sizing: $name printed twice"
-            }
-            dict set figures $name [expr {double($value)}]
-        }
+    if {[catch {ngspice::figures $text $names} figures]} {
+        error "sizing: $figures"
     }
-    foreach name $names {
-        if {![dict exists $figures $name]} {
-            error "sizing: ngspice printed no $name"
+    dict for {name values} $figures {
+        if {[llength $values] != 1} {
+            error "sizing: $name printed twice"
         }
+        dict set figures $name [expr {double([lindex $values 0])}]
     }
     return $figures
 }
@@ -137,78 +121,18 @@ proc sizing::parse_figures {text names} {
 # -----------------------------------------------------------------------------
 
 proc sizing::prepare_run {folder name text} {
-    file delete -force $folder
-    file mkdir $folder
-    set channel [open [file join $folder .spiceinit] w]
-    puts $channel "set num_threads=1"
-    close $channel
-    set path [file join $folder $name]
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-    return $path
+    return [ngspice::prepare_run $folder $name $text]
 }
 
-proc sizing::start_run {path} {
-    variable running
-    variable results
-    set here [pwd]
-    cd [file dirname $path]
-    set failed [catch {open |[list ngspice -b [file tail $path] 2>@1] r} channel]
-    cd $here
-    if {$failed} {
-        set results($path,output) "ngspice did not start: $channel"
-        set results($path,status) 1
-        return
-    }
-    fconfigure $channel -blocking 0
-    fileevent $channel readable [list sizing::collect $channel $path]
-    incr running
-}
-
-proc sizing::collect {channel path} {
-    variable running
-    variable results
-    append results($path,output) [read $channel]
-    if {![eof $channel]} { return }
-    fconfigure $channel -blocking 1
-    set results($path,status) [catch {close $channel} message]
-    set log [open [file rootname $path].out w]
-    puts -nonewline $log $results($path,output)
-    close $log
-    incr running -1
-}
-
-# Runs each deck in its own folder, at most limit at once, and gives a dict
-# of deck path to figures. Every failed run is listed before the error.
+# Gives a dict of deck path to figures; every failed run is listed.
 proc sizing::run_decks {paths names limit} {
-    variable running
-    variable results
-    if {[auto_execok ngspice] eq ""} {
-        error "sizing: ngspice is not on the PATH"
+    if {[catch {ngspice::run_decks $paths $limit} outputs]} {
+        error "sizing: $outputs"
     }
-    array unset results
-    foreach path $paths {
-        set results($path,output) ""
-    }
-    set queue $paths
-    while {[llength $queue] || $running} {
-        while {[llength $queue] && $running < $limit} {
-            set queue [lassign $queue path]
-            start_run $path
-        }
-        vwait ::sizing::running
-    }
-
     set figures [dict create]
     set problems {}
-    foreach path $paths {
-        set output $results($path,output)
-        if {$results($path,status)} {
-            set lines [lsearch -all -inline -not -exact [split $output \n] ""]
-            set last  [lrange $lines end-2 end]
-            lappend problems "$path: ngspice failed: [join $last { / }]"
-        } elseif {[catch {parse_figures $output $names} parsed]} {
+    dict for {path output} $outputs {
+        if {[catch {parse_figures $output $names} parsed]} {
             lappend problems "$path: $parsed"
         } else {
             dict set figures $path $parsed

@@ -48,11 +48,11 @@ test figures-1 {printed figures are read} -body {
 
 test figures-2 {a figure the run did not print fails} -body {
     corners::figures "hi_mv = 1.9\n" {hi_mv lo_mv}
-} -returnCodes error -result {corners: the run printed no lo_mv}
+} -returnCodes error -result {corners: ngspice printed no lo_mv}
 
 test figures-3 {a garbled figure fails} -body {
     corners::figures "hi_mv = nan(ind)\n" {hi_mv}
-} -returnCodes error -match glob -result {*is no number}
+} -returnCodes error -match glob -result {corners: garbled line*}
 
 test figures-4 {an ngspice error fails the run} -body {
     corners::figures "Error: no such vector v(hi)\nhi_mv = 1.9\n" {hi_mv}
