@@ -8,13 +8,19 @@ MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC    := magic -dnull -noconsole -rcfile $(MAGICRC)
 TEMPLATE := tech/dsm_template.tcl tech/dsm_layers.tcl tech/build_cell.tcl
 
+CORNERS  := tt_025C_0v50 ss_025C_0v50
+CHAR     := $(wildcard char/*.tcl) bench/ngspice.tcl bench/limits.tcl
+
 GDS       := $(CELLS:%=$(BUILD)/gds/%.gds)
 CDL       := $(foreach cell,$(CELLS),cells/$(cell)/$(cell).cdl)
+LEF       := $(foreach cell,$(CELLS),cells/$(cell)/$(cell).lef)
 EXTRACTED := $(CELLS:%=$(BUILD)/extracted/%.spice)
+LIBERTY   := $(CORNERS:%=$(BUILD)/lib/dsm_%.lib)
+VERILOG   := $(CELLS:%=$(BUILD)/verilog/%.v)
 
-.PHONY: all cells extract views check test corners sizing signoff clean
+.PHONY: all cells extract lib views check test corners sizing signoff clean
 
-all: cells extract views
+all: cells extract lib views
 
 # -----------------------------------------------------------------------------
 # Layouts
@@ -44,12 +50,26 @@ extract: $(EXTRACTED)
 $(EXTRACTED) &: $(GDS) $(CDL) signoff/dsm.toml
 	signoff extract signoff/dsm.toml $(CELLS)
 
-views: cells
+views: cells lib
 	@for cell in $(CELLS); do \
 	    cmp -s $(BUILD)/lef/$$cell.lef cells/$$cell/$$cell.lef \
 	        || { echo "views: $$cell.lef differs from the committed LEF"; exit 1; }; \
+	    cmp -s $(BUILD)/verilog/$$cell.v cells/$$cell/$$cell.v \
+	        || { echo "views: $$cell.v differs from the committed Verilog"; exit 1; }; \
 	done
-	@echo "views: $(words $(CELLS)) LEF files equal the committed ones"
+	@echo "views: $(words $(CELLS)) LEF and Verilog files equal the committed ones"
+
+# -----------------------------------------------------------------------------
+# Characterisation
+# -----------------------------------------------------------------------------
+
+# One run writes the Liberty of every corner and the Verilog of every cell.
+# signoff's check rebuilt holds the committed lib/ and cells/*/*.v to them.
+lib: $(LIBERTY)
+
+$(LIBERTY) $(VERILOG) &: $(EXTRACTED) $(LEF) $(CHAR) signoff/dsm.limits.toml
+	@start=$$(date +%s); tclsh char/characterise.tcl; status=$$?; \
+	    echo "stage lib: $$(( $$(date +%s) - start )) s on $$(nproc) cores"; exit $$status
 
 # -----------------------------------------------------------------------------
 # Tests and sign-off

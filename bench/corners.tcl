@@ -7,6 +7,7 @@
 # figure to the specification rows that name it.
 
 source [file join [file dirname [file normalize [info script]]] ngspice.tcl]
+source [file join [file dirname [file normalize [info script]]] limits.tcl]
 
 namespace eval corners {
     variable root    [file dirname [file dirname [file normalize [info script]]]]
@@ -22,24 +23,11 @@ namespace eval corners {
 # Rows tied to another supply or to fewer corners (keys at or corners) are not
 # five-corner rows and are left to signoff.
 proc corners::spec_rows {path bench} {
-    if {![file readable $path]} {
-        error "corners: no limits file $path"
+    if {[catch {limits::blocks $path spec} blocks]} {
+        error "corners: $blocks"
     }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
     set rows {}
-    foreach block [lrange [regexp -all -inline -line -indices {^\[\[spec\]\]\s*$} $text] 0 end] {
-        lassign $block start
-        set rest [string range $text [expr {$start + 8}] end]
-        set next [string first "\n\[" $rest]
-        if {$next >= 0} { set rest [string range $rest 0 $next] }
-        set row [dict create]
-        foreach line [split $rest "\n"] {
-            if {[regexp {^\s*(\w+)\s*=\s*(.*?)\s*$} $line -> key value]} {
-                dict set row $key [string trim $value {"}]
-            }
-        }
+    foreach row $blocks {
         if {![dict exists $row figure] || ![dict exists $row name]} {
             error "corners: a spec row in $path has no name or figure"
         }

@@ -4,6 +4,7 @@
 
 namespace eval ngspice {
     variable running 0
+    variable runs    0
     variable results
 }
 
@@ -32,6 +33,7 @@ proc ngspice::prepare_run {folder name text} {
 
 proc ngspice::start_run {path} {
     variable running
+    variable runs
     variable results
     set here [pwd]
     cd [file dirname $path]
@@ -45,6 +47,7 @@ proc ngspice::start_run {path} {
     fconfigure $channel -blocking 0
     fileevent $channel readable [list ngspice::collect $channel $path]
     incr running
+    incr runs
 }
 
 proc ngspice::collect {channel path} {

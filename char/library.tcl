@@ -1,0 +1,222 @@
+# =============================================================================
+# library.tcl  Cells, functions and index rule of the characteriser
+# =============================================================================
+
+namespace eval char {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+
+    # Each cell's inputs and its outputs with their Liberty functions
+    variable cells {
+        dsm_inv_2 {inputs {A}  outputs {Y "!A"}}
+        dsm_tap_1 {inputs {}   outputs {}}
+        dsm_tie_1 {inputs {}   outputs {HI "1" LO "0"}}
+    }
+
+    # The heaviest net of the MAC (architecture section 7, finding R10). A sign
+    # line A feeds nine XNOR inputs and one adder input. Until those cells are
+    # drawn, each sink counts as the largest input of the library so far, the
+    # dsm_inv_2 input. The wire is the 5 fF of finding R10 until a routed block
+    # gives its own.
+    variable heaviest_net {
+        sinks       {{dsm_inv_2 A 10}}
+        wire_ff     5.0
+        wire_margin 1.5
+    }
+
+    # Index and window rules
+    variable unit_cell      dsm_inv_2
+    variable unit_pin       A
+    variable fanout         4
+    variable slew_start     1.5
+    variable slew_growth    1.25
+    variable slew_rounds    3
+    variable window_delays  4
+    variable window_growth  2
+    variable window_rounds  3
+    variable settle_share   0.01
+    variable steps          400
+    variable slew_low       0.2
+    variable slew_high      0.8
+    variable gmin           1e-15
+}
+
+# -----------------------------------------------------------------------------
+# Numbers
+# -----------------------------------------------------------------------------
+
+# Five significant digits in plain decimals. Liberty tables and Verilog delays
+# share it, so a specify delay is the very text of its table entry.
+proc char::number {value} {
+    if {![string is double -strict $value]} {
+        error "char: '$value' is no number"
+    }
+    if {$value == 0} {
+        return 0.0
+    }
+    set decimals [expr {4 - int(floor(log10(abs($value))))}]
+    if {$decimals < 1} { set decimals 1 }
+    return [format %.${decimals}f $value]
+}
+
+# -----------------------------------------------------------------------------
+# Functions
+# -----------------------------------------------------------------------------
+
+proc char::cell_inputs {cell} {
+    variable cells
+    return [dict get $cells $cell inputs]
+}
+
+proc char::cell_outputs {cell} {
+    variable cells
+    return [dict keys [dict get $cells $cell outputs]]
+}
+
+proc char::cell_function {cell output} {
+    variable cells
+    return [dict get $cells $cell outputs $output]
+}
+
+# Evaluates a Liberty function with !, &, |, ^ and brackets for one state, a
+# dict of pin to 0 or 1.
+proc char::evaluate {function state} {
+    if {[regexp {[^A-Za-z0-9_!&|^() ]} $function]} {
+        error "char: function '$function' holds an operator the characteriser does not read"
+    }
+    set expression ""
+    foreach token [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*|[0-9]+|[!&|^()]} $function] {
+        if {[regexp {^[A-Za-z_]} $token]} {
+            if {![dict exists $state $token]} {
+                error "char: function '$function' names $token, which is no input"
+            }
+            append expression [dict get $state $token]
+        } elseif {$token eq "!"} {
+            append expression "!"
+        } else {
+            append expression " $token "
+        }
+    }
+    return [expr "($expression) & 1"]
+}
+
+# Every state of the given pins, as dicts, in counting order.
+proc char::states {pins} {
+    set states {}
+    set count [llength $pins]
+    for {set code 0} {$code < (1 << $count)} {incr code} {
+        set state [dict create]
+        set index 0
+        foreach pin $pins {
+            dict set state $pin [expr {($code >> ($count - 1 - $index)) & 1}]
+            incr index
+        }
+        lappend states $state
+    }
+    return $states
+}
+
+# The Liberty condition of a state, such as "A&!B"; an empty state gives "".
+proc char::condition {state} {
+    set terms {}
+    dict for {pin level} $state {
+        lappend terms [expr {$level ? $pin : "!$pin"}]
+    }
+    return [join $terms &]
+}
+
+# Each case of one arc: a side state of the other inputs under which the pin
+# moves the output, the input edge and the output edge it gives.
+proc char::arc_cases {cell pin output} {
+    set function [cell_function $cell $output]
+    set others [lsearch -all -inline -not -exact [cell_inputs $cell] $pin]
+    set cases {}
+    foreach side [states $others] {
+        set low  [evaluate $function [dict merge $side [list $pin 0]]]
+        set high [evaluate $function [dict merge $side [list $pin 1]]]
+        if {$low == $high} { continue }
+        foreach edge {rise fall} {
+            set final [expr {$edge eq "rise" ? $high : $low}]
+            lappend cases [dict create side $side input $edge output [expr {$final ? "rise" : "fall"}]]
+        }
+    }
+    return $cases
+}
+
+# positive_unate, negative_unate or non_unate, from the cases of an arc.
+proc char::timing_sense {cases} {
+    set senses {}
+    foreach case $cases {
+        lappend senses [expr {[dict get $case input] eq [dict get $case output] ? "positive_unate" : "negative_unate"}]
+    }
+    set senses [lsort -unique $senses]
+    if {[llength $senses] == 0} {
+        error "char: an arc with no case has no sense"
+    }
+    return [expr {[llength $senses] == 1 ? [lindex $senses 0] : "non_unate"}]
+}
+
+# -----------------------------------------------------------------------------
+# Slowest side state
+# -----------------------------------------------------------------------------
+
+# Takes a list of {label delay} pairs for one grid point and gives the label
+# of the greatest delay. The first of equal delays wins.
+proc char::slowest {pairs} {
+    if {![llength $pairs]} {
+        error "char: no side state to choose from"
+    }
+    set chosen ""
+    foreach pair $pairs {
+        lassign $pair label delay
+        if {![string is double -strict $delay]} {
+            error "char: side state $label has delay '$delay'"
+        }
+        if {$chosen eq "" || $delay > $worst} {
+            set chosen $label
+            set worst  $delay
+        }
+    }
+    return $chosen
+}
+
+# -----------------------------------------------------------------------------
+# Index
+# -----------------------------------------------------------------------------
+
+# Five geometric points with the middle one given and the top one at least
+# the given need. The ratio is at least 2, so that the bottom point is at
+# most a quarter of the middle one.
+proc char::geometric {middle need} {
+    if {$middle <= 0 || $need <= 0} {
+        error "char: index from middle $middle and need $need"
+    }
+    set ratio [expr {max(2.0, sqrt(double($need) / $middle))}]
+    return [lmap power {-2 -1 0 1 2} {expr {$middle * pow($ratio, $power)}}]
+}
+
+# Capacitance of the heaviest net from the measured pin capacitances, a dict
+# of cell,pin to fF.
+proc char::heaviest_load {capacitances} {
+    variable heaviest_net
+    set total 0.0
+    foreach sink [dict get $heaviest_net sinks] {
+        lassign $sink cell pin count
+        if {![dict exists $capacitances $cell,$pin]} {
+            error "char: no capacitance measured for $cell $pin, a sink of the heaviest net"
+        }
+        set total [expr {$total + $count * [dict get $capacitances $cell,$pin]}]
+    }
+    return [expr {$total + [dict get $heaviest_net wire_margin] * [dict get $heaviest_net wire_ff]}]
+}
+
+# The load index: four unit inputs in the middle and the heaviest net within.
+proc char::load_index {unit_ff heaviest_ff} {
+    variable fanout
+    return [geometric [expr {$fanout * $unit_ff}] $heaviest_ff]
+}
+
+# The slew index of one corner: the fan-out-of-four slew in the middle and
+# the top at least the slowest output slew at the largest load.
+proc char::slew_index {reference_ns top_ns} {
+    return [geometric $reference_ns $top_ns]
+}

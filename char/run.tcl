@@ -1,0 +1,410 @@
+# =============================================================================
+# run.tcl  Parallel runs, window growth and the characterisation stages
+# =============================================================================
+
+namespace eval char {
+    variable leakage [dict create]
+}
+
+# -----------------------------------------------------------------------------
+# Corners
+# -----------------------------------------------------------------------------
+
+proc char::corners {path} {
+    if {[catch {limits::blocks $path corner} blocks]} {
+        error "char: $blocks"
+    }
+    set corners {}
+    foreach block $blocks {
+        foreach key {name process vdd temp} {
+            if {![dict exists $block $key]} {
+                error "char: a corner in $path has no $key"
+            }
+        }
+        foreach key {vdd temp} {
+            if {![string is double -strict [dict get $block $key]]} {
+                error "char: corner [dict get $block name] has $key '[dict get $block $key]'"
+            }
+        }
+        lappend corners [dict filter $block key name process vdd temp]
+    }
+    if {![llength $corners]} {
+        error "char: $path names no corner"
+    }
+    return $corners
+}
+
+proc char::corner_named {corners name} {
+    foreach corner $corners {
+        if {[dict get $corner name] eq $name} { return $corner }
+    }
+    error "char: no corner $name"
+}
+
+# -----------------------------------------------------------------------------
+# Runs
+# -----------------------------------------------------------------------------
+
+proc char::cores {} {
+    if {[catch {exec nproc} count] || ![string is integer -strict $count] || $count < 1} {
+        error "char: nproc gave '$count'"
+    }
+    return $count
+}
+
+# Writes each job's deck and runs them all, one folder and one thread each,
+# as many at once as there are cores. Jobs are dicts with label, folder and
+# lines; the result is a dict of label to output. A failed run is named by
+# its label.
+proc char::run_jobs {jobs} {
+    set paths {}
+    set labels [dict create]
+    foreach job $jobs {
+        set path [ngspice::prepare_run [dict get $job folder] run.sp "[join [dict get $job lines] \n]\n"]
+        lappend paths $path
+        dict set labels $path [dict get $job label]
+    }
+    if {[catch {ngspice::run_decks $paths [cores]} outputs]} {
+        set message {}
+        foreach line [split $outputs \n] {
+            foreach {path label} $labels {
+                if {[string first "$path:" $line] == 0} {
+                    set line "$label: [string range $line [string length "$path: "] end]"
+                }
+            }
+            lappend message "char: $line"
+        }
+        error [join $message \n]
+    }
+    set results [dict create]
+    foreach job $jobs path $paths {
+        dict set results [dict get $job label] [dict get $outputs $path]
+    }
+    return $results
+}
+
+# Parses one output with the given command prefix, and names the job in any
+# error.
+proc char::parse {label command output} {
+    if {[string trim $output] eq ""} {
+        error "char: $label: ngspice printed nothing"
+    }
+    if {[catch {{*}$command $output} result]} {
+        error "char: $label: $result"
+    }
+    return $result
+}
+
+# -----------------------------------------------------------------------------
+# Window growth
+# -----------------------------------------------------------------------------
+
+# Runs every point of every job until its edges are seen. A point whose
+# output has not settled at the end of its window is run again with the
+# window grown by the growth factor, at most the set number of times, and
+# then the run fails with the job and the point named. run_round is called
+# with the jobs, each holding its pending points, and the round number, and
+# gives a dict of label to a dict of key to figures or "unsettled".
+proc char::settle {jobs run_round} {
+    variable window_growth
+    variable window_rounds
+    set results [dict create]
+    set pending [dict create]
+    foreach job $jobs {
+        dict set pending [dict get $job label] [dict get $job points]
+        dict set results [dict get $job label] [dict create]
+    }
+    for {set round 0} {$round <= $window_rounds} {incr round} {
+        set active {}
+        foreach job $jobs {
+            set points [dict get $pending [dict get $job label]]
+            if {[llength $points] || $round == 0} {
+                dict set job points $points
+                lappend active $job
+            }
+        }
+        if {![llength $active]} { break }
+        set outcome [{*}$run_round $active $round]
+        foreach job $active {
+            set label [dict get $job label]
+            set left {}
+            foreach point [dict get $job points] {
+                set key [dict get $point key]
+                if {![dict exists $outcome $label $key]} {
+                    error "char: $label: no result for point $key"
+                }
+                set figures [dict get $outcome $label $key]
+                if {$figures eq "unsettled"} {
+                    dict set point window [expr {[dict get $point window] * $window_growth}]
+                    lappend left $point
+                } else {
+                    dict set results $label $key $figures
+                }
+            }
+            dict set pending $label $left
+        }
+    }
+    set problems {}
+    dict for {label points} $pending {
+        foreach point $points {
+            set window [expr {[dict get $point window] / $window_growth}]
+            lappend problems "char: $label: no settled edge at [dict get $point where] after\
+                $window_rounds growths of $window_growth times (last window [format %.4g $window] s)"
+        }
+    }
+    if {[llength $problems]} {
+        error [join $problems \n]
+    }
+    return $results
+}
+
+# One round of real runs: decks from each job's make command, outputs read
+# for each job's figure names.
+proc char::run_round {base jobs round} {
+    variable leakage
+    set runs {}
+    foreach job $jobs {
+        lappend runs [dict create label [dict get $job label] \
+            folder [file join $base [dict get $job folder] round_$round] \
+            lines [{*}[dict get $job make] [dict get $job points]]]
+    }
+    set outputs [run_jobs $runs]
+    set outcome [dict create]
+    foreach job $jobs {
+        set label  [dict get $job label]
+        set output [dict get $outputs $label]
+        set keys   [lmap point [dict get $job points] {dict get $point key}]
+        dict set outcome $label [parse $label [list char::point_figures $keys [dict get $job names]] $output]
+        if {$round == 0} {
+            dict set leakage $label [parse $label char::leakage_figures $output]
+        }
+    }
+    return $outcome
+}
+
+# -----------------------------------------------------------------------------
+# Stage 1: reference chain
+# -----------------------------------------------------------------------------
+
+# Gives a dict of corner name to the fan-out-of-four slew and delay, in s,
+# with the rising and falling figures they are the means of.
+proc char::reference_stage {base corners} {
+    set jobs {}
+    foreach corner $corners {
+        lappend jobs [dict create label "reference chain at [dict get $corner name]" \
+            folder [file join $base reference [dict get $corner name]] \
+            lines [chain_deck $corner]]
+    }
+    set outputs [run_jobs $jobs]
+    set references [dict create]
+    foreach corner $corners job $jobs {
+        set label [dict get $job label]
+        set figures [parse $label char::chain_figures [dict get $outputs $label]]
+        dict set figures slew  [expr {([dict get $figures slew_rise] + [dict get $figures slew_fall]) / 2.0}]
+        dict set figures delay [expr {([dict get $figures delay_rise] + [dict get $figures delay_fall]) / 2.0}]
+        dict set references [dict get $corner name] $figures
+    }
+    return $references
+}
+
+# -----------------------------------------------------------------------------
+# Stage 2: pin capacitance and leakage
+# -----------------------------------------------------------------------------
+
+proc char::pin_window {reference} {
+    variable window_delays
+    set ramp [ramp_time [dict get $reference slew]]
+    return [expr {$ramp + 2 * $window_delays * [dict get $reference delay]}]
+}
+
+# Gives a dict of cell,corner to capacitance (pin to rise, fall and mean in
+# fF, the greatest over side states) and leakage (condition to pW).
+proc char::pin_stage {base cells corners references} {
+    variable leakage
+    set leakage [dict create]
+    set jobs {}
+    foreach cell $cells {
+        if {![llength [cell_inputs $cell]] && ![llength [cell_outputs $cell]]} { continue }
+        foreach corner $corners {
+            set reference [dict get $references [dict get $corner name]]
+            set points {}
+            set key 0
+            foreach pin [cell_inputs $cell] {
+                set others [lsearch -all -inline -not -exact [cell_inputs $cell] $pin]
+                foreach side [states $others] {
+                    foreach edge {rise fall} {
+                        lappend points [dict create key $key pin $pin side $side edge $edge \
+                            slew [dict get $reference slew] window [pin_window $reference] \
+                            where "$pin $edge[expr {[dict size $side] ? " with [condition $side]" : ""}]"]
+                        incr key
+                    }
+                }
+            }
+            lappend jobs [dict create label "$cell pins at [dict get $corner name]" \
+                folder [file join pins [dict get $corner name] $cell] points $points names charge \
+                make [list char::pin_deck $cell $corner] cell $cell corner $corner]
+        }
+    }
+    set results [settle $jobs [list char::run_round $base]]
+
+    set figures [dict create]
+    foreach job $jobs {
+        set label  [dict get $job label]
+        set cell   [dict get $job cell]
+        set corner [dict get $job corner]
+        set vdd    [dict get $corner vdd]
+        set capacitance [dict create]
+        foreach point [dict get $job points] {
+            set charge [dict get $results $label [dict get $point key] charge]
+            set farads [expr {abs($charge) / $vdd * 1e15}]
+            set pin    [dict get $point pin]
+            set edge   [dict get $point edge]
+            if {![dict exists $capacitance $pin $edge] || $farads > [dict get $capacitance $pin $edge]} {
+                dict set capacitance $pin $edge $farads
+            }
+        }
+        dict for {pin edges} $capacitance {
+            dict set capacitance $pin mean [expr {([dict get $edges rise] + [dict get $edges fall]) / 2.0}]
+        }
+        set powers [dict create]
+        foreach state [states [cell_inputs $cell]] {
+            set current [dict get $leakage $label [state_label $state]]
+            dict set powers [condition $state] [expr {$current * $vdd * 1e12}]
+        }
+        dict set figures $cell,[dict get $corner name] [dict create capacitance $capacitance leakage $powers]
+    }
+    return $figures
+}
+
+# -----------------------------------------------------------------------------
+# Stage 3: arcs over the grid
+# -----------------------------------------------------------------------------
+
+proc char::arc_window {reference slew load middle_load} {
+    variable window_delays
+    return [expr {[ramp_time $slew] + $window_delays * [dict get $reference delay] * (1.0 + $load / $middle_load)}]
+}
+
+proc char::arcs_of {cell} {
+    set arcs {}
+    foreach output [cell_outputs $cell] {
+        foreach pin [cell_inputs $cell] {
+            if {[llength [arc_cases $cell $pin $output]]} {
+                lappend arcs [list $pin $output]
+            }
+        }
+    }
+    return $arcs
+}
+
+# Energy drawn from the supply beyond leakage and the CV2 of every load that
+# the supply charges, in fJ.
+proc char::internal_energy {cell pin corner case figures window leak_first leak_last loads} {
+    set vdd [dict get $corner vdd]
+    set supplied [expr {-[dict get $figures supply] * $vdd}]
+    set cross [dict get $figures cross]
+    set leaked [expr {$vdd * ($leak_first * $cross + $leak_last * ($window - $cross))}]
+    set first [dict merge [dict get $case side] [list $pin [expr {[dict get $case input] eq "fall"}]]]
+    set last  [dict merge [dict get $case side] [list $pin [expr {[dict get $case input] eq "rise"}]]]
+    set charged 0.0
+    foreach output [cell_outputs $cell] {
+        set function [cell_function $cell $output]
+        if {![evaluate $function $first] && [evaluate $function $last]} {
+            set charged [expr {$charged + [dict get $loads $output] * 1e-15 * $vdd * $vdd}]
+        }
+    }
+    return [expr {($supplied - $leaked - $charged) * 1e15}]
+}
+
+# Gives a dict of cell,corner to a dict of arcs {pin output} to tables. Each
+# table entry is that of the slowest case of its output edge at that point.
+proc char::arc_stage {base cells corners references slews loads} {
+    variable leakage
+    set middle_load [lindex $loads 2]
+    set jobs {}
+    foreach cell $cells {
+        foreach arc [arcs_of $cell] {
+            lassign $arc pin output
+            foreach corner $corners {
+                set name [dict get $corner name]
+                set reference [dict get $references $name]
+                set points {}
+                set key 0
+                foreach case [arc_cases $cell $pin $output] {
+                    set side [expr {[dict size [dict get $case side]] ? ", [condition [dict get $case side]]" : ""}]
+                    set i 0
+                    foreach slew [dict get $slews $name] {
+                        set j 0
+                        foreach load $loads {
+                            lappend points [dict create key $key case $case slew $slew load $load i $i j $j \
+                                window [arc_window $reference $slew $load $middle_load] \
+                                where "slew [format %.4g [expr {$slew * 1e9}]] ns (index $i), load\
+                                    [format %.4g $load] fF (index $j), $pin [dict get $case input]$side"]
+                            incr key
+                            incr j
+                        }
+                        incr i
+                    }
+                }
+                lappend jobs [dict create label "$cell $pin to $output at $name" \
+                    folder [file join arcs $name $cell ${pin}_$output] points $points \
+                    names {delay slew cross supply} cell $cell arc $arc corner $corner \
+                    make [list char::arc_deck $cell $pin $output $corner $middle_load]]
+            }
+        }
+    }
+    set results [settle $jobs [list char::run_round $base]]
+
+    set tables [dict create]
+    foreach job $jobs {
+        set label  [dict get $job label]
+        set cell   [dict get $job cell]
+        set corner [dict get $job corner]
+        lassign [dict get $job arc] pin output
+        set fixed [dict create]
+        foreach other [cell_outputs $cell] { dict set fixed $other $middle_load }
+        set chosen [dict create]
+        foreach point [dict get $job points] {
+            set case    [dict get $point case]
+            set figures [dict get $results $label [dict get $point key]]
+            set first [state_label [dict merge [dict get $case side] [list $pin [expr {[dict get $case input] eq "fall"}]]]]
+            set last  [state_label [dict merge [dict get $case side] [list $pin [expr {[dict get $case input] eq "rise"}]]]]
+            set energy [internal_energy $cell $pin $corner $case $figures [dict get $point window] \
+                [dict get $leakage $label $first] [dict get $leakage $label $last] \
+                [dict replace $fixed $output [dict get $point load]]]
+            set entry [dict create delay [expr {[dict get $figures delay] * 1e9}] \
+                slew [expr {[dict get $figures slew] * 1e9}] energy $energy \
+                case "[dict get $case input] [condition [dict get $case side]]"]
+            dict lappend chosen [list [dict get $case output] [dict get $point i] [dict get $point j]] $entry
+        }
+        set table [dict create]
+        dict for {place entries} $chosen {
+            set pairs {}
+            set index 0
+            foreach entry $entries {
+                lappend pairs [list $index [dict get $entry delay]]
+                incr index
+            }
+            dict set table $place [lindex $entries [slowest $pairs]]
+        }
+        dict set tables $cell,[dict get $corner name] [list $pin $output] $table
+    }
+    return $tables
+}
+
+# Greatest output slew at the largest input slew and load, over every arc and
+# edge of one corner, in ns.
+proc char::slowest_edge_slew {tables corner_name} {
+    set worst 0.0
+    dict for {place arcs} $tables {
+        if {[lindex [split $place ,] 1] ne $corner_name} { continue }
+        dict for {arc table} $arcs {
+            foreach edge {rise fall} {
+                if {[dict exists $table [list $edge 4 4]]} {
+                    set worst [expr {max($worst, [dict get $table [list $edge 4 4] slew])}]
+                }
+            }
+        }
+    }
+    return $worst
+}

@@ -1,0 +1,67 @@
+# =============================================================================
+# verilog.tcl  Verilog model writer of the characteriser
+# =============================================================================
+
+namespace eval char {
+    # Grid point of the typical tables that gives every specify delay: the
+    # fan-out-of-four slew and a load of four dsm_inv_2 inputs
+    variable specify_point {2 2}
+
+    variable descriptions {
+        dsm_inv_2 "drive-2 inverter"
+        dsm_tap_1 "well tap, no logic"
+        dsm_tie_1 "tie high and low"
+    }
+}
+
+# The rise and fall delays, as Liberty prints them, of one arc at the
+# specify point of a typical table.
+proc char::specify_delays {table} {
+    variable specify_point
+    lassign $specify_point i j
+    set delays {}
+    foreach edge {rise fall} {
+        if {![dict exists $table [list $edge $i $j]]} {
+            error "char: no $edge entry at the specify point $i $j"
+        }
+        lappend delays [number [dict get $table [list $edge $i $j] delay]]
+    }
+    return $delays
+}
+
+# Writes one cell's model. tables holds the cell's arcs at the typical corner.
+proc char::verilog_text {cell tables} {
+    variable descriptions
+    set outputs [cell_outputs $cell]
+    set inputs  [cell_inputs $cell]
+    set lines [list \
+        "// =============================================================================" \
+        "// $cell.v  Model of the [dict get $descriptions $cell], by char/characterise.tcl" \
+        "// =============================================================================" \
+        "" \
+        "`timescale 1ns / 1ps" \
+        "" \
+        "`celldefine" \
+        "module $cell ([join [concat $outputs $inputs] {, }]);"]
+    foreach output $outputs { lappend lines "  output $output;" }
+    foreach input $inputs   { lappend lines "  input  $input;" }
+    if {[llength $outputs]} { lappend lines "" }
+    foreach output $outputs {
+        set function [cell_function $cell $output]
+        switch -regexp -- $function {
+            {^[01]$}  { lappend lines "  assign $output = 1'b$function;" }
+            default   { lappend lines "  assign $output = [string map {! ~} $function];" }
+        }
+    }
+    if {[dict size $tables]} {
+        lappend lines "" "  specify"
+        dict for {arc table} $tables {
+            lassign $arc pin output
+            lassign [specify_delays $table] rise fall
+            lappend lines "    ($pin => $output) = ($rise, $fall);"
+        }
+        lappend lines "  endspecify"
+    }
+    lappend lines "endmodule" "`endcelldefine"
+    return "[join $lines \n]\n"
+}
