@@ -47,14 +47,17 @@ namespace eval char {
 # Five significant digits in plain decimals. Liberty tables and Verilog delays
 # share it, so a specify delay is the very text of its table entry.
 proc char::number {value} {
-    if {![string is double -strict $value]} {
+    if {![string is double -strict $value] || $value != $value} {
         error "char: '$value' is no number"
     }
     if {$value == 0} {
         return 0.0
     }
-    set decimals [expr {4 - int(floor(log10(abs($value))))}]
-    if {$decimals < 1} { set decimals 1 }
+
+    # exponent after rounding, so that 9.99996 gives 10.000
+    regexp {e([-+][0-9]+)$} [format %.4e $value] -> exponent
+    scan $exponent %d exponent
+    set decimals [expr {max(1, 4 - $exponent)}]
     return [format %.${decimals}f $value]
 }
 
@@ -84,7 +87,15 @@ proc char::evaluate {function state} {
         error "char: function '$function' holds an operator the characteriser does not read"
     }
     set expression ""
+    set previous ""
     foreach token [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*|[0-9]+|[!&|^()]} $function] {
+        set kind [expr {[regexp {^[A-Za-z0-9_]} $token] ? "term" : $token}]
+
+        # Liberty reads two terms side by side as their AND, which this reader refuses
+        if {$previous in {term )} && $kind in {term ! (}} {
+            error "char: function '$function' has two terms with no operator between them"
+        }
+        set previous $kind
         if {[regexp {^[A-Za-z_]} $token]} {
             if {![dict exists $state $token]} {
                 error "char: function '$function' names $token, which is no input"
@@ -168,7 +179,7 @@ proc char::slowest {pairs} {
     set chosen ""
     foreach pair $pairs {
         lassign $pair label delay
-        if {![string is double -strict $delay]} {
+        if {![string is double -strict $delay] || $delay != $delay} {
             error "char: side state $label has delay '$delay'"
         }
         if {$chosen eq "" || $delay > $worst} {
@@ -191,7 +202,8 @@ proc char::geometric {middle need} {
         error "char: index from middle $middle and need $need"
     }
     set ratio [expr {max(2.0, sqrt(double($need) / $middle))}]
-    return [lmap power {-2 -1 0 1 2} {expr {$middle * pow($ratio, $power)}}]
+    set points [lmap power {-2 -1 0 1} {expr {$middle * pow($ratio, $power)}}]
+    return [lappend points [expr {max($need, $middle * $ratio * $ratio)}]]
 }
 
 # Capacitance of the heaviest net from the measured pin capacitances, a dict

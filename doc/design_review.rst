@@ -10,7 +10,7 @@ dsm Library: Design Review Findings
 ========
 
 This table carries every finding of the Design Review of the dsm Architecture,
-section 2, and every hazard of its section 3, in the library's own terms. Each row
+sections 2 and 4, and every hazard of its section 3, in the library's own terms. Each row
 gives the failing case, the severity, the fix in the design, and the test or run
 that covers it now. Where the covering part is not built yet, the row names the
 step of the plan (the architecture, section 13) that adds it, and the part stands
@@ -54,17 +54,21 @@ The review's findings are listed below.
      - high
      - The budget is kept in core-minutes for 2 cores, and every stage prints its
        wall time and core count.
-     - ``.ci/run`` prints the wall time of each stage and of ``make test``,
-       ``make corners`` and ``make signoff``.
+     - ``.ci/run`` prints the wall time and core count of each stage, among them
+       ``stage lib`` for the characterisation. The whole run measured on 2 cores
+       is given in the dsm Library Datasheet, section 8.
    * - R4
      - A fixed settle window measures the window and not the cell.
      - high
      - Levels come from DC operating points, and study time bases from delays
        measured at that supply and corner.
      - ``bench/tie_dc.sp``, ``bench/inv2_levels.sp`` (row ``inv2_045``) and
-       ``bench/inv2_sizing.sp`` read DC operating points and DC sweeps only. The
-       levels benches of the other logic cells come in steps 3 and 5, and the
-       study in step 9.
+       ``bench/inv2_sizing.sp`` read DC operating points and DC sweeps only. Every
+       transient window of the characteriser is a multiple of the delay that its
+       reference chain measures at that corner, and an edge that has not settled
+       grows the window twice over, at most three times, before the run fails
+       (``tests/char.test``, window growth). The levels benches of the other logic
+       cells come in steps 3 and 5, and the study in step 9.
    * - R5
      - A full adder whose inner nodes are S and CO gives S = CO = 1 for all-zero
        inputs.
@@ -84,8 +88,11 @@ The review's findings are listed below.
      - medium
      - Leakage runs set gmin to 1e-15, and the decap and diode figures are held to
        hand calculations.
-     - ``bench/tie_dc.sp`` and the sizing bench set gmin to 1e-15. The decap and
-       diode benches with their hand checks come in step 6.
+     - ``bench/tie_dc.sp``, the sizing bench and every deck of the characteriser
+       set gmin to 1e-15. ``tests/liberty.test`` holds the inverter's Liberty
+       leakage to the device off currents of the architecture, section 3.2, and
+       the signoff check ``arcs`` simulates each leakage state again at 1e-15. The
+       decap and diode benches with their hand checks come in step 6.
    * - R8
      - Under the template's lvtn, Magic reads an n-diode as the lvt diode, and LVS
        fails against a CDL that names the plain diode.
@@ -100,6 +107,34 @@ The review's findings are listed below.
      - The block flow fails on an OpenSTA slew or capacitance violation at either
        corner and on a ``check_antennas`` violation.
      - The block flow's tests, in step 4.
+   * - R10
+     - A sign line A feeds ten inputs and MD[7] twelve AND inputs, past a largest
+       load index of nine inputs and wire, so the flow's capacitance gate fails.
+     - medium
+     - The largest load covers the heaviest net of ten sinks with its wire at a
+       margin of 1.5, the largest input slew covers the slowest output slew at
+       that load, and bits 7 and 8 share one AND for B and MD[7].
+     - The characteriser sets the top load at or above the heaviest net and
+       raises the top slew until it covers the slowest output slew at the top
+       load. ``tests/liberty.test`` (limits at the table edges) holds both in the
+       committed Liberty. The index and its reasons are in the dsm Library
+       Datasheet, section 4. The load ratio that each block flow prints and the
+       shared AND come with the blocks of step 4.
+   * - R11
+     - Row cells added after the first routed block are missing from it, and
+       ``routed`` fails for each.
+     - medium
+     - Each landing puts its new row cell into the block in its role, and a role
+       that comes later stands in ``signoff/pending`` as ``dsm:routed:uses/CELL``.
+     - The signoff check ``routed``, from step 4 on.
+   * - R12
+     - Gaps of one or two sites break the n-well spacing of 1.27 um, so no placed
+       row of central cells passes DRC without a filler.
+     - low
+     - ``dsm_fill_1`` is drawn before the central cells route, as the one cell
+       that comes ahead of its step.
+     - The signoff checks ``drc``, ``abutment`` and ``routed`` on the filler and
+       the routed block, in step 4.
 
 3. Hazards
 ==========

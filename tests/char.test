@@ -1,0 +1,417 @@
+# =============================================================================
+# char.test  Characteriser of the dsm cells, without the models
+# =============================================================================
+
+package require tcltest
+namespace import ::tcltest::*
+tcltest::configure {*}$argv
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root char characterise.tcl]
+set cases [file join $root tests cases]
+set runs  [file join $root build tests char]
+
+set arc   "dsm_inv_2 A to Y at tt_025C_0v50"
+set chain "reference chain at tt_025C_0v50"
+
+# -----------------------------------------------------------------------------
+# Window growth
+# -----------------------------------------------------------------------------
+
+# Stands in for char::run_round. A point settles once its window reaches the
+# need it carries, and gives that window as its delay.
+proc settling_round {jobs round} {
+    set outcome [dict create]
+    foreach job $jobs {
+        set keys {}
+        foreach point [dict get $job points] {
+            set key [dict get $point key]
+            lappend keys $key
+            if {[dict get $point window] < [dict get $point need]} {
+                dict set outcome [dict get $job label] $key unsettled
+            } else {
+                dict set outcome [dict get $job label] $key [dict create delay [dict get $point window]]
+            }
+        }
+        lappend ::rounds [list $round $keys]
+    }
+    return $outcome
+}
+
+# Gives no result for any point
+proc silent_round {jobs round} {
+    return [dict create]
+}
+
+# One arc job with a point for each need, in windows of the first round
+proc arc_job {args} {
+    set points {}
+    set key 0
+    foreach need $args {
+        lappend points [dict create key $key window 2.5e-9 need [expr {2.5e-9 * $need}] \
+            where "slew 132.53 ns (index 2), load 17.795 fF (index $key), A rise"]
+        incr key
+    }
+    return [dict create label $::arc points $points]
+}
+
+test char-1.1 {the window doubles, at most three times} -body {
+    list $char::window_growth $char::window_rounds
+} -result {2 3}
+
+test char-1.2 {a point that needs the last growth, eight windows, settles} -body {
+    set results [char::settle [list [arc_job 8]] settling_round]
+    list [dict keys $results] [expr {[dict get $results $arc 0 delay] / 2.5e-9}]
+} -result [list [list $arc] 8.0]
+
+test char-1.3 {a point that needs one growth more fails with job and point named} -body {
+    char::settle [list [arc_job 16]] settling_round
+} -returnCodes error -result "char: $arc: no settled edge at slew 132.53 ns (index 2),\
+    load 17.795 fF (index 0), A rise after 3 growths of 2 times (last window 2e-08 s)"
+
+test char-1.4 {only unsettled points run again} -setup {
+    set ::rounds {}
+} -body {
+    char::settle [list [arc_job 1 8]] settling_round
+    set ::rounds
+} -result {{0 {0 1}} {1 1} {2 1} {3 1}}
+
+test char-1.5 {a point without a result fails} -body {
+    char::settle [list [arc_job 1]] silent_round
+} -returnCodes error -result "char: $arc: no result for point 0"
+
+# -----------------------------------------------------------------------------
+# Slowest side state
+# -----------------------------------------------------------------------------
+
+test char-2.1 {the greater delay wins when it comes second} -body {
+    char::slowest {{!B 232.14} {B 241.70}}
+} -result B
+
+test char-2.2 {the greater delay wins when it comes first} -body {
+    char::slowest {{!B 241.70} {B 232.14}}
+} -result !B
+
+test char-2.3 {a delay in words fails} -body {
+    char::slowest {{!B 232.14} {B slow}}
+} -returnCodes error -result {char: side state B has delay 'slow'}
+
+test char-2.4 {a delay that is not a number fails} -body {
+    char::slowest {{!B nan} {B 241.70}}
+} -returnCodes error -result {char: side state !B has delay 'nan'}
+
+test char-2.5 {no side state fails} -body {
+    char::slowest {}
+} -returnCodes error -result {char: no side state to choose from}
+
+# -----------------------------------------------------------------------------
+# Output reading
+# -----------------------------------------------------------------------------
+
+# Output of an arc deck with one point, as ngspice 45 prints it
+proc point_output {args} {
+    return [join [list "Circuit: * $::arc" "" "No. of Data Rows : 404" {*}$args] \n]\n
+}
+
+proc read_point {output} {
+    char::parse $::arc [list char::point_figures {0} {delay slew cross supply}] $output
+}
+
+proc chain_output {finish delay_fall} {
+    return [join [list "Circuit: * $::chain" "" \
+        "finish = $finish" \
+        "slew_rise = 1.331200e-07" \
+        "slew_fall = 1.319400e-07" \
+        "delay_rise = 1.207700e-07" \
+        "delay_fall = $delay_fall"] \n]\n
+}
+
+set delay_0  "delay_0 = 2.321400e-07"
+set slew_0   "slew_0 = 3.846200e-07"
+set cross_0  "cross_0 = 4.512300e-07"
+set supply_0 "supply_0 = -2.107100e-14"
+set settled  "settled_0 = 1.000000e+00"
+
+test char-3.1 {a settled point is read} -body {
+    read_point [point_output $delay_0 $slew_0 $cross_0 $supply_0 $settled]
+} -result {0 {delay 2.321400e-07 slew 3.846200e-07 cross 4.512300e-07 supply -2.107100e-14}}
+
+test char-3.2 {an unsettled point is read as such} -body {
+    read_point [point_output "settled_0 = 0.000000e+00"]
+} -result {0 unsettled}
+
+test char-3.3 {a missing figure fails with the arc named} -body {
+    read_point [point_output $delay_0 $cross_0 $supply_0 $settled]
+} -returnCodes error -result "char: $arc: ngspice printed no slew_0"
+
+test char-3.4 {an empty output fails with the arc named} -body {
+    read_point " \n\n"
+} -returnCodes error -result "char: $arc: ngspice printed nothing"
+
+test char-3.5 {a figure that is not a number fails} -body {
+    read_point [point_output "delay_0 = nan" $slew_0 $cross_0 $supply_0 $settled]
+} -returnCodes error -result "char: $arc: garbled line 'delay_0 = nan'"
+
+test char-3.6 {a figure in words fails} -body {
+    read_point [point_output $delay_0 "slew_0 = slow" $cross_0 $supply_0 $settled]
+} -returnCodes error -result "char: $arc: garbled line 'slew_0 = slow'"
+
+# ngspice goes on after a failed measure and still prints every other figure
+test char-3.7 {a failed measure fails the point} -body {
+    read_point [point_output \
+        "Error: measure  m_delay_0  trig(TARG) : out of interval" \
+        $delay_0 $slew_0 $cross_0 $supply_0 $settled]
+} -returnCodes error -result "char: $arc: ngspice reported\
+    'Error: measure  m_delay_0  trig(TARG) : out of interval'"
+
+test char-3.8 {a settled flag of one half fails} -body {
+    read_point [point_output $delay_0 $slew_0 $cross_0 $supply_0 "settled_0 = 5.000000e-01"]
+} -returnCodes error -result "char: $arc: settled_0 printed '5.000000e-01'"
+
+test char-3.9 {a settled flag of two fails} -body {
+    read_point [point_output $delay_0 $slew_0 $cross_0 $supply_0 "settled_0 = 2.000000e+00"]
+} -returnCodes error -result "char: $arc: settled_0 printed '2.000000e+00'"
+
+test char-3.10 {a chain that settles just short of the ceiling is read} -body {
+    dict get [char::parse $chain char::chain_figures [chain_output 9.990000e-01 1.153200e-07]] finish
+} -result 9.990000e-01
+
+test char-3.11 {a chain that reaches the 1 s ceiling fails} -body {
+    char::parse $chain char::chain_figures [chain_output 1.000000e+00 1.153200e-07]
+} -returnCodes error -result "char: $chain: the last stage did not settle before the 1 s ceiling"
+
+test char-3.12 {a chain delay of zero fails} -body {
+    char::parse $chain char::chain_figures [chain_output 3.412300e-06 0.000000e+00]
+} -returnCodes error -result "char: $chain: delay_fall is 0.000000e+00"
+
+# -----------------------------------------------------------------------------
+# ngspice runs
+# -----------------------------------------------------------------------------
+
+# Runs a body with a stand-in ngspice first on PATH. auto_execok keeps what it
+# found, so the cache is cleared on the way in and on the way out.
+proc with_ngspice {script body} {
+    global env
+    set folder [file join $::runs bin_[file rootname $script]]
+    file delete -force $folder
+    file mkdir $folder
+    file copy [file join $::cases $script] [file join $folder ngspice]
+    file attributes [file join $folder ngspice] -permissions 0755
+    set saved $env(PATH)
+    set env(PATH) $folder:$saved
+    auto_reset
+    try {
+        uplevel 1 $body
+    } finally {
+        set env(PATH) $saved
+        auto_reset
+    }
+}
+
+proc probe_job {name} {
+    dict create label $::arc folder [file join $::runs run $name] \
+        lines [list "* $::arc" ".end"]
+}
+
+test char-4.1 {an ngspice exit of one fails with the job named} -body {
+    with_ngspice char_ngspice_fails.sh {
+        char::run_jobs [list [probe_job fails]]
+    }
+} -returnCodes error -match glob -result "char: $arc: ngspice failed: *rejects run.sp"
+
+test char-4.2 {an ngspice run that prints nothing fails when read} -body {
+    with_ngspice char_ngspice_silent.sh {
+        set outputs [char::run_jobs [list [probe_job silent]]]
+    }
+    read_point [dict get $outputs $arc]
+} -returnCodes error -result "char: $arc: ngspice printed nothing"
+
+test char-4.3 {each run folder keeps ngspice to one thread} -body {
+    with_ngspice char_ngspice_silent.sh {
+        char::run_jobs [list [probe_job threads]]
+    }
+    set channel [open [file join $runs run threads .spiceinit]]
+    set text [read $channel]
+    close $channel
+    string trim $text
+} -result {set num_threads=1}
+
+# -----------------------------------------------------------------------------
+# Functions and arcs
+# -----------------------------------------------------------------------------
+
+proc truth {function} {
+    lmap state [char::states {A B}] {char::evaluate $function $state}
+}
+
+test char-5.1 {an inverter function} -body {
+    list [char::evaluate !A {A 0}] [char::evaluate !A {A 1}]
+} -result {1 0}
+
+test char-5.2 {an AND function over every state} -body {
+    truth A&B
+} -result {0 0 0 1}
+
+test char-5.3 {an XNOR function over every state} -body {
+    truth !(A^B)
+} -result {1 0 0 1}
+
+test char-5.4 {constant functions} -body {
+    list [char::evaluate 1 {}] [char::evaluate 0 {}]
+} -result {1 0}
+
+test char-5.5 {a pin that is no input fails} -body {
+    char::evaluate A&C {A 1 B 0}
+} -returnCodes error -result {char: function 'A&C' names C, which is no input}
+
+test char-5.6 {an OR written with a plus fails} -body {
+    char::evaluate A+B {A 1 B 0}
+} -returnCodes error -result {char: function 'A+B' holds an operator the characteriser does not read}
+
+# Liberty reads two pins side by side as their AND
+test char-5.7 {an AND written with a space fails} -body {
+    char::evaluate {A B} {A 0 B 1}
+} -returnCodes error -result {char: function 'A B' has two terms with no operator between them}
+
+proc case_text {cases} {
+    lmap case $cases {
+        list [char::condition [dict get $case side]] [dict get $case input] [dict get $case output]
+    }
+}
+
+test char-5.8 {the inverter arc is negative unate} -body {
+    set found [char::arc_cases dsm_inv_2 A Y]
+    list [char::timing_sense $found] {*}[case_text $found]
+} -result {negative_unate {{} rise fall} {{} fall rise}}
+
+test char-5.9 {an XNOR arc is non-unate and runs every side state} -setup {
+    set saved $char::cells
+    dict set char::cells probe_xnor2 {inputs {A B} outputs {Y "!(A^B)"}}
+} -body {
+    set found [char::arc_cases probe_xnor2 A Y]
+    list [char::arcs_of probe_xnor2] [char::timing_sense $found] {*}[case_text $found]
+} -cleanup {
+    set char::cells $saved
+} -result {{{A Y} {B Y}} non_unate {!B rise fall} {!B fall rise} {B rise rise} {B fall fall}}
+
+# -----------------------------------------------------------------------------
+# Index
+# -----------------------------------------------------------------------------
+
+# Middle of four dsm_inv_2 inputs of 4.4486 fF, as the typical Liberty has it
+set middle [expr {4 * 4.4486}]
+
+proc ratios {points} {
+    lmap value [lrange $points 1 end] previous [lrange $points 0 end-1] {
+        expr {$value / $previous}
+    }
+}
+
+test char-6.1 {a light need keeps a ratio of two about an exact middle} -body {
+    set points [char::geometric $middle 51.986]
+    list [llength $points] [expr {[lindex $points 2] == $middle}] [ratios $points]
+} -result {5 1 {2.0 2.0 2.0 2.0}}
+
+test char-6.2 {a need of four middles still takes a ratio of two} -body {
+    set need [expr {4 * $middle}]
+    set points [char::geometric $middle $need]
+    list [expr {[lindex $points end] == $need}] [ratios $points]
+} -result {1 {2.0 2.0 2.0 2.0}}
+
+test char-6.3 {a need of 100 fF sets the top} -body {
+    set points [char::geometric $middle 100.0]
+    list [char::number [lindex $points end]] [expr {[lindex $points end] >= 100.0}] \
+        [expr {[lindex $points 2] == $middle}]
+} -result {100.00 1 1}
+
+test char-6.4 {a need just past four middles sets the top} -body {
+    set points [char::geometric $middle 72.0]
+    list [char::number [lindex $points end]] [expr {[lindex $points end] >= 72.0}] \
+        [expr {[lindex $points 2] == $middle}]
+} -result {72.000 1 1}
+
+test char-6.5 {a zero or negative middle or need fails} -body {
+    lmap pair [list {0 51.986} [list $middle 0] {-17.7944 51.986} [list $middle -1]] {
+        catch {char::geometric {*}$pair} message
+        set message
+    }
+} -result {{char: index from middle 0 and need 51.986} {char: index from middle 17.7944 and need 0}\
+    {char: index from middle -17.7944 and need 51.986} {char: index from middle 17.7944 and need -1}}
+
+test char-6.6 {a heaviest net without its sink capacitance fails} -body {
+    char::heaviest_load {}
+} -returnCodes error -result {char: no capacitance measured for dsm_inv_2 A, a sink of the heaviest net}
+
+test char-6.7 {the heaviest net is ten inputs and one and a half wires} -body {
+    char::number [char::heaviest_load {dsm_inv_2,A 4.4486}]
+} -result 51.986
+
+test char-6.8 {numbers keep five significant digits} -body {
+    lmap value {72.43 0.0898 1003.94 -0.0898 -72.43} {char::number $value}
+} -result {72.430 0.089800 1003.9 -0.089800 -72.430}
+
+test char-6.9 {a number that rounds up to the next decade keeps five digits} -body {
+    list [char::number 9.99996] [char::number 0.0999996]
+} -result {10.000 0.10000}
+
+test char-6.10 {a number in words fails} -body {
+    char::number fast
+} -returnCodes error -result {char: 'fast' is no number}
+
+# -----------------------------------------------------------------------------
+# Corners
+# -----------------------------------------------------------------------------
+
+test char-7.1 {both corners of the limits file are read} -body {
+    lmap corner [char::corners [file join $root signoff dsm.limits.toml]] {
+        list [dict get $corner name] [dict get $corner process] [dict get $corner vdd]
+    }
+} -result {{tt_025C_0v50 tt 0.5} {ss_025C_0v50 ss 0.5}}
+
+test char-7.2 {a missing limits file fails} -body {
+    char::corners [file join $cases no_such_limits.toml]
+} -returnCodes error -match glob -result {char: no limits file *no_such_limits.toml}
+
+test char-7.3 {a garbled supply fails} -body {
+    char::corners [file join $cases char_corner_garbled.toml]
+} -returnCodes error -result {char: corner tt_025C_0v50 has vdd '0v50'}
+
+# -----------------------------------------------------------------------------
+# Verilog point
+# -----------------------------------------------------------------------------
+
+# Entries around the specify point 2 2 carry other delays, so a wrong place shows
+set table [dict create \
+    {rise 2 1} {delay 120.5}   {rise 2 2} {delay 232.1449} {rise 2 3} {delay 431.7} \
+    {fall 2 1} {delay 61.2}    {fall 2 2} {delay 109.0213} {fall 2 3} {delay 198.4}]
+
+test char-8.1 {the specify delays are the entries at the specify point} -body {
+    list $char::specify_point [char::specify_delays $table]
+} -result {{2 2} {232.14 109.02}}
+
+test char-8.2 {a slower fall given first still comes back second} -body {
+    char::specify_delays [dict create {fall 2 2} {delay 109.0213} {rise 2 2} {delay 72.43}]
+} -result {72.430 109.02}
+
+test char-8.3 {a specify delay is the text of its Liberty entry} -body {
+    set full [dict create]
+    foreach edge {rise fall} scale {1.0 0.5} {
+        for {set i 0} {$i < 5} {incr i} {
+            for {set j 0} {$j < 5} {incr j} {
+                dict set full [list $edge $i $j] delay [expr {$scale * (50.0 + 61.37 * $i + 23.9 * $j)}]
+            }
+        }
+    }
+    set texts {}
+    foreach edge {rise fall} {
+        set rows [regexp -all -inline {"[^"]*"} [char::table_text $full $edge delay "  "]]
+        lappend texts [lindex [split [string trim [lindex $rows 2] {"}] ,] 2]
+    }
+    list [char::specify_delays $full] [lmap text $texts {string trim $text}]
+} -result {{220.54 110.27} {220.54 110.27}}
+
+test char-8.4 {a table without the specify point fails} -body {
+    char::specify_delays [dict create {rise 2 2} {delay 232.1449} {fall 2 3} {delay 198.4}]
+} -returnCodes error -result {char: no fall entry at the specify point 2 2}
+
+cleanupTests

@@ -1,0 +1,271 @@
+# =============================================================================
+# liberty.test  Committed Liberty and Verilog against hand calculations
+# =============================================================================
+
+package require tcltest
+namespace import ::tcltest::*
+tcltest::configure {*}$argv
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root bench ngspice.tcl]
+set cases [file join $root tests cases]
+
+# -----------------------------------------------------------------------------
+# Reading the committed views
+# -----------------------------------------------------------------------------
+
+proc read_text {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc liberty {corner} {
+    global root
+    return [read_text [file join $root lib dsm_$corner.lib]]
+}
+
+# The text of the group that opens with the given header, braces matched.
+proc group {text header} {
+    set start [string first $header $text]
+    if {$start < 0} {
+        error "no group '$header'"
+    }
+    set open [string first "\{" $text $start]
+    set depth 0
+    for {set index $open} {$index < [string length $text]} {incr index} {
+        switch -- [string index $text $index] {
+            "\{" { incr depth }
+            "\}" {
+                incr depth -1
+                if {$depth == 0} { return [string range $text $open $index] }
+            }
+        }
+    }
+    error "group '$header' is not closed"
+}
+
+proc attribute {text name} {
+    if {![regexp "\\m$name\\s*:\\s*(\[^;\]+);" $text -> value]} {
+        error "no attribute $name"
+    }
+    return [string trim $value {" }]
+}
+
+proc index {text number} {
+    set template [group $text "lu_table_template (dsm_delay)"]
+    if {![regexp "index_$number \\(\"(\[^\"\]+)\"\\)" $template -> values]} {
+        error "no index_$number"
+    }
+    return [split [string map {" " ""} $values] ,]
+}
+
+# Rows of a table group as lists of the printed entries.
+proc table {text header} {
+    set body [group $text $header]
+    set rows {}
+    foreach {-> row} [regexp -all -inline {"([^"]+)"} $body] {
+        lappend rows [split [string map {" " ""} $row] ,]
+    }
+    return $rows
+}
+
+proc cell {corner name} {
+    return [group [liberty $corner] "cell ($name)"]
+}
+
+# -----------------------------------------------------------------------------
+# Verilog delays
+# -----------------------------------------------------------------------------
+
+# The datasheet states the point: the third input slew, the fan-out-of-four
+# slew, and the third load, four dsm_inv_2 inputs.
+test liberty-1.1 {each specify delay is the typical table entry at the stated point} -body {
+    set verilog [read_text [file join $root cells dsm_inv_2 dsm_inv_2.v]]
+    regexp {\(A => Y\) = \(([0-9.]+), ([0-9.]+)\);} $verilog -> rise fall
+    set inverter [cell tt_025C_0v50 dsm_inv_2]
+    list [expr {$rise eq [lindex [table $inverter "cell_rise (dsm_delay)"] 2 2]}] \
+        [expr {$fall eq [lindex [table $inverter "cell_fall (dsm_delay)"] 2 2]}] \
+        [expr {$rise ne $fall}]
+} -result {1 1 1}
+
+test liberty-1.2 {the stated load is four dsm_inv_2 inputs} -body {
+    set text [liberty tt_025C_0v50]
+    set unit [attribute [group [cell tt_025C_0v50 dsm_inv_2] "pin (A)"] capacitance]
+    set middle [lindex [index $text 2] 2]
+    expr {abs($middle / (4 * $unit) - 1) < 1e-4}
+} -result 1
+
+test liberty-1.3 {the stated slew is the reference slew of the header} -body {
+    set text [liberty tt_025C_0v50]
+    regexp {gives a slew of\s+\*?\s*([0-9.]+) ns} $text -> reference
+    expr {$reference eq [lindex [index $text 1] 2]}
+} -result 1
+
+# -----------------------------------------------------------------------------
+# Limits at the table edges
+# -----------------------------------------------------------------------------
+
+foreach corner {tt_025C_0v50 ss_025C_0v50} {
+    test liberty-2.1-$corner "max_capacitance is the largest load at $corner" -body {
+        set output [group [cell $corner dsm_inv_2] "pin (Y)"]
+        expr {[attribute $output max_capacitance] eq [lindex [index [liberty $corner] 2] end]}
+    } -result 1
+
+    test liberty-2.2-$corner "max_transition is the largest input slew at $corner" -body {
+        set text [liberty $corner]
+        set output [group [cell $corner dsm_inv_2] "pin (Y)"]
+        set edge [lindex [index $text 1] end]
+        list [expr {[attribute $output max_transition] eq $edge}] \
+            [expr {[attribute $text default_max_transition] eq $edge}]
+    } -result {1 1}
+
+    # A cell at its table edge must drive another inside its table.
+    test liberty-2.3-$corner "no output slew at the largest load passes the largest input slew at $corner" -body {
+        set text [liberty $corner]
+        set inverter [cell $corner dsm_inv_2]
+        set edge [lindex [index $text 1] end]
+        set slowest 0.0
+        foreach header {"rise_transition (dsm_delay)" "fall_transition (dsm_delay)"} {
+            foreach row [table $inverter $header] {
+                set slowest [expr {max($slowest, [lindex $row end])}]
+            }
+        }
+        expr {$slowest <= $edge}
+    } -result 1
+}
+
+# -----------------------------------------------------------------------------
+# Leakage against device off currents
+# -----------------------------------------------------------------------------
+
+# The architecture, section 3.2, gives at tt 139 nA/um on and an on/off ratio
+# of 260,000 for the nfet, 46.8 nA/um and 5,600 for the pfet. With A low the
+# two 1.20 um nfets are off, with A high the two 0.42 um pfets. Per micron
+# figures of 1 um devices carry over to these widths within 30 %.
+proc off_power_pw {on_na ratio width_um} {
+    return [expr {$on_na * 1e-9 / $ratio * $width_um * 0.5 * 1e12}]
+}
+
+proc leakage {corner when} {
+    set inverter [cell $corner dsm_inv_2]
+    foreach block [regexp -all -inline {leakage_power \(\) \{[^\}]*\}} $inverter] {
+        if {[attribute $block when] eq $when} { return [attribute $block value] }
+    }
+    error "no leakage when $when"
+}
+
+test liberty-3.1 {leakage with A low against the nfet off current} -body {
+    set ratio [expr {[leakage tt_025C_0v50 !A] / [off_power_pw 139 260000 2.40]}]
+    expr {abs($ratio - 1) < 0.3}
+} -result 1
+
+test liberty-3.2 {leakage with A high against the pfet off current} -body {
+    set ratio [expr {[leakage tt_025C_0v50 A] / [off_power_pw 46.8 5600 0.84]}]
+    expr {abs($ratio - 1) < 0.3}
+} -result 1
+
+# -----------------------------------------------------------------------------
+# Input capacitance against gate area
+# -----------------------------------------------------------------------------
+
+# Gate area times the oxide capacitance of the models' toxe: 4.148 nm for the
+# lvt nfet and 4.23 nm for the pfet. The measured figure adds the wiring on A
+# and loses some depletion, within 30 %.
+test liberty-4.1 {input capacitance of A against gate area times Cox} -body {
+    set epsilon [expr {3.9 * 8.854e-12}]
+    set nfet [expr {2 * 1.20 * 0.15 * $epsilon / 4.148e-9 * 1e3}]
+    set pfet [expr {2 * 0.42 * 0.15 * $epsilon / 4.23e-9 * 1e3}]
+    set measured [attribute [group [cell tt_025C_0v50 dsm_inv_2] "pin (A)"] capacitance]
+    expr {abs($measured / ($nfet + $pfet) - 1) < 0.3}
+} -result 1
+
+# -----------------------------------------------------------------------------
+# Energy against a second simulation
+# -----------------------------------------------------------------------------
+
+proc energy_run {} {
+    global root cases env
+    set text     [liberty tt_025C_0v50]
+    set inverter [cell tt_025C_0v50 dsm_inv_2]
+    set slew     [expr {[lindex [index $text 1] 2] * 1e-9}]
+    set load     [expr {[lindex [index $text 2] 2] * 1e-15}]
+    set delay    [expr {max([lindex [table $inverter "cell_rise (dsm_delay)"] 2 2],
+                            [lindex [table $inverter "cell_fall (dsm_delay)"] 2 2]) * 1e-9}]
+    set ramp     [expr {$slew / 0.6}]
+    set half     [expr {20 * $delay}]
+    set start    [expr {$half / 20}]
+    set middle   [expr {$start + $ramp + $half}]
+    set end      [expr {$middle + $ramp + $half}]
+    set fields [list @VDD@ 0.5 @LOAD@ $load @RAMP@ $ramp @HALF@ $half @START@ $start \
+        @PERIOD@ [expr {4 * $half}] @STEP@ [expr {$ramp / 100}] @MIDDLE@ $middle @END@ $end]
+    set body [lrange [split [string map $fields [read_text [file join $cases inv2_energy.sp]]] \n] 1 end]
+    set lines [list "* dsm_inv_2 energy, second simulation" \
+        ".lib \"$env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice\" tt" \
+        ".include \"[file join $root build extracted dsm_inv_2.spice]\"" ".temp 25"]
+    set path [ngspice::prepare_run [file join $root build tests liberty energy] run.sp \
+        "[join [concat $lines $body] \n]\n"]
+    set output [dict get [ngspice::run_decks [list $path] 1] $path]
+    set figures [ngspice::figures $output {high_leak low_leak first_supply second_supply}]
+    set vdd 0.5
+    dict with figures {
+        set fall_fj [expr {($first_supply - $high_leak * $middle) * $vdd * 1e15}]
+        set rise_fj [expr {(($second_supply - $low_leak * ($end - $middle)) * $vdd - $load * $vdd * $vdd) * 1e15}]
+    }
+    return [list $rise_fj $fall_fj]
+}
+
+test liberty-5.1 {rise and fall energy at the stated point agree with one integrated cycle} -body {
+    lassign [energy_run] rise fall
+    set inverter [cell tt_025C_0v50 dsm_inv_2]
+    set table_rise [lindex [table $inverter "rise_power (dsm_energy)"] 2 2]
+    set table_fall [lindex [table $inverter "fall_power (dsm_energy)"] 2 2]
+    list [expr {abs($rise - $table_rise) <= 0.1 * abs($table_rise)}] \
+        [expr {abs($fall - $table_fall) <= 0.1 * abs($table_fall)}]
+} -result {1 1}
+
+# -----------------------------------------------------------------------------
+# Datasheet table
+# -----------------------------------------------------------------------------
+
+proc liberty_figure {corner figure} {
+    set text     [liberty $corner]
+    set inverter [cell $corner dsm_inv_2]
+    set output   [group $inverter "pin (Y)"]
+    switch -- $figure {
+        "Capacitance of A"        { return [attribute [group $inverter "pin (A)"] capacitance] }
+        "Leakage with A low"      { return [leakage $corner !A] }
+        "Leakage with A high"     { return [leakage $corner A] }
+        "Input slew of the point" { return [lindex [index $text 1] 2] }
+        "Rise delay"              { set header "cell_rise (dsm_delay)" }
+        "Fall delay"              { set header "cell_fall (dsm_delay)" }
+        "Rise slew"               { set header "rise_transition (dsm_delay)" }
+        "Fall slew"               { set header "fall_transition (dsm_delay)" }
+        "Rise energy"             { set header "rise_power (dsm_energy)" }
+        "Fall energy"             { set header "fall_power (dsm_energy)" }
+        max_capacitance -
+        max_transition            { return [attribute $output $figure] }
+        default                   { error "no figure '$figure'" }
+    }
+    return [lindex [table $inverter $header] 2 2]
+}
+
+test liberty-6.1 {the inverter datasheet gives the committed Liberty figures} -body {
+    set text [read_text [file join $root cells dsm_inv_2 dsm_inv_2.rst]]
+    regexp {\.\. table-start(.*)\.\. table-end} $text -> table
+    set differing {}
+    set count 0
+    foreach line [split $table \n] {
+        if {![regexp {^(\S.*?\S)\s{2,}(fF|pW|ns|fJ)\s+(\S+)\s+(\S+)\s*$} $line -> figure unit tt ss]} { continue }
+        incr count
+        foreach corner {tt_025C_0v50 ss_025C_0v50} value [list $tt $ss] {
+            if {$value ne [liberty_figure $corner $figure]} {
+                lappend differing "$figure at $corner"
+            }
+        }
+    }
+    list $count $differing
+} -result {12 {}}
+
+cleanupTests
