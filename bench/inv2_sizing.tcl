@@ -11,7 +11,6 @@ namespace eval sizing {
     variable table      cells/dsm_inv_2/sizing.rst
     variable folder     build/sizing
     variable corners    {tt ss ff sf fs}
-    variable models     sky130A/libs.tech/combined/sky130.lib.spice
     variable figures    {vdd_mv vm_mv vol_mv voh_mv}
     variable start      $::dsm::const(least_width)
     variable grid       $::dsm::const(grid)
@@ -262,14 +261,8 @@ proc sizing::ngspice_version {} {
 }
 
 proc sizing::library {} {
-    variable models
-    global env
-    if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} {
-        error "sizing: PDK_ROOT is not set"
-    }
-    set path [file join $env(PDK_ROOT) $models]
-    if {![file readable $path]} {
-        error "sizing: no model library at $path"
+    if {[catch {ngspice::model_library} path]} {
+        error "sizing: $path"
     }
     return $path
 }

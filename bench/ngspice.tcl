@@ -9,6 +9,22 @@ namespace eval ngspice {
 }
 
 # -----------------------------------------------------------------------------
+# Models
+# -----------------------------------------------------------------------------
+
+proc ngspice::model_library {} {
+    global env
+    if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} {
+        error "PDK_ROOT is not set"
+    }
+    set path [file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+    if {![file readable $path]} {
+        error "no model library at $path"
+    }
+    return $path
+}
+
+# -----------------------------------------------------------------------------
 # Run folders
 # -----------------------------------------------------------------------------
 

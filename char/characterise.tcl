@@ -158,8 +158,7 @@ proc char::main {} {
         dict set slews [dict get $corner name] [slew_index $reference $top]
     }
 
-    # arcs, with the slew top raised where an output edge at the table edge is
-    # slower than the largest input slew
+    # arcs, raising the slew top while an edge at the top load is slower
     set tables [dict create]
     set todo $corners
     for {set round 0} {[llength $todo]} {incr round} {

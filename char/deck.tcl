@@ -2,23 +2,13 @@
 # deck.tcl  ngspice decks of the characteriser and their output
 # =============================================================================
 
-namespace eval char {
-    variable models sky130A/libs.tech/combined/sky130.lib.spice
-}
-
 # -----------------------------------------------------------------------------
 # Common parts
 # -----------------------------------------------------------------------------
 
 proc char::model_library {} {
-    variable models
-    global env
-    if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} {
-        error "char: PDK_ROOT is not set"
-    }
-    set path [file join $env(PDK_ROOT) $models]
-    if {![file readable $path]} {
-        error "char: no model library at $path"
+    if {[catch {ngspice::model_library} path]} {
+        error "char: $path"
     }
     return $path
 }
@@ -28,7 +18,7 @@ proc char::netlist_path {cell} {
     return [file join $root build extracted $cell.spice]
 }
 
-# Port order of a cell's extracted subcircuit.
+# Extracted port order
 proc char::subckt_ports {cell} {
     set path [netlist_path $cell]
     if {![file readable $path]} {
@@ -61,8 +51,7 @@ proc char::input_node {pin}  { return "pin_[string tolower $pin]" }
 proc char::output_node {pin} { return "out_[string tolower $pin]" }
 proc char::source_name {pin} { return "vpin_[string tolower $pin]" }
 
-# The cell under test. Inputs and outputs take their own nodes, the n-well
-# and VPWR the supply, the substrate and VGND the ground.
+# Cell under test
 proc char::dut_line {cell} {
     set nodes {}
     foreach port [subckt_ports $cell] {
@@ -87,8 +76,7 @@ proc char::seconds {value} {
     return [format %.6g $value]
 }
 
-# A straight ramp from first to last level, held before and after. Its full
-# swing takes the slew over the share between the slew thresholds.
+# Straight ramp between two levels
 proc char::pulse {first last start ramp stop} {
     return "\[ $first $last [seconds $start] [seconds $ramp] [seconds $ramp] [seconds [expr {2 * $stop}]] [seconds [expr {4 * $stop}]] \]"
 }
@@ -99,8 +87,7 @@ proc char::ramp_time {slew} {
     return [expr {$slew / ($slew_high - $slew_low)}]
 }
 
-# Sets every input source to its level of a state and finds the operating
-# point. The leakage and each output level are printed and kept.
+# Operating point of one state
 proc char::state_lines {cell corner state label} {
     set vdd [dict get $corner vdd]
     set lines {}
@@ -116,12 +103,12 @@ proc char::state_lines {cell corner state label} {
     return $lines
 }
 
+# Levels in the order of the pin names, however the state was built
 proc char::state_label {state} {
-    return s[join [dict values $state] ""]
+    return s[join [lmap pin [lsort [dict keys $state]] {dict get $state $pin}] ""]
 }
 
-# Lines that set settled_K to 1 when every output ends within the settle
-# share of VDD of its level in the final state.
+# Settle test on every output
 proc char::settle_lines {cell corner key final} {
     variable settle_share
     set tolerance [expr {$settle_share * [dict get $corner vdd]}]
@@ -140,13 +127,6 @@ proc char::transient_line {window} {
     variable steps
     set step [seconds [expr {$window / $steps}]]
     return "tran $step [seconds $window] 0 $step"
-}
-
-proc char::write_text {path lines} {
-    file mkdir [file dirname $path]
-    set channel [open $path w]
-    puts $channel [join $lines \n]
-    close $channel
 }
 
 # -----------------------------------------------------------------------------
@@ -210,7 +190,7 @@ proc char::chain_figures {output} {
     return $figures
 }
 
-# Each name printed once, as a number.
+# Figures printed once each
 proc char::single_figures {output names} {
     set figures [ngspice::figures $output $names]
     dict for {name values} $figures {
@@ -226,9 +206,8 @@ proc char::single_figures {output names} {
 # Pin deck: leakage of every state, pin capacitance
 # -----------------------------------------------------------------------------
 
-# Each output drives four dsm_inv_2 inputs on a supply of their own, so that
-# the cell's leakage is its own. Points are dicts with key, pin, side, edge,
-# slew and window.
+# The load inverters have a supply of their own, so that the leakage read on
+# VPWR is the cell's alone.
 proc char::pin_deck {cell corner points} {
     variable unit_cell
     variable fanout
@@ -279,8 +258,6 @@ proc char::pin_deck {cell corner points} {
 # Arc deck: delay, slew and energy of one arc over the grid
 # -----------------------------------------------------------------------------
 
-# Points are dicts with key, case, slew, load and window. Outputs other than
-# the arc's own carry a fixed load.
 proc char::arc_deck {cell pin output corner fixed_load points} {
     set vdd    [dict get $corner vdd]
     set inputs [cell_inputs $cell]
@@ -294,7 +271,7 @@ proc char::arc_deck {cell pin output corner fixed_load points} {
     }
     lappend lines "" ".control"
 
-    # operating points of the states that the points start and end in
+    # start and end states
     set labels {}
     foreach point $points {
         set case [dict get $point case]
@@ -352,8 +329,7 @@ proc char::arc_deck {cell pin output corner fixed_load points} {
 # Output
 # -----------------------------------------------------------------------------
 
-# Gives settled points with their figures, and the unsettled ones as
-# "unsettled". Leakage of each state printed is kept under leak_LABEL.
+# Figures of each point
 proc char::point_figures {keys names output} {
     set flags [ngspice::figures $output [lmap key $keys {string cat settled_$key}]]
     set results [dict create]

@@ -10,7 +10,7 @@ proc char::index_text {values} {
     return "\"[join [lmap value $values {number $value}] {, }]\""
 }
 
-# One table of a grid as Liberty values, a row for each input slew.
+# Table values, a row for each slew
 proc char::table_text {table edge figure indent} {
     set rows {}
     for {set i 0} {$i < 5} {incr i} {
@@ -127,8 +127,7 @@ proc char::cell_text {cell area data tables limits} {
 # Library
 # -----------------------------------------------------------------------------
 
-# Writes one corner's Liberty. notes are the comment lines of the header, which
-# state what the decks used.
+# Liberty of one corner
 proc char::liberty_text {corner slews loads cells areas data tables notes} {
     set name    dsm_[dict get $corner name]
     set vdd     [dict get $corner vdd]

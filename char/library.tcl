@@ -5,7 +5,7 @@
 namespace eval char {
     variable root [file dirname [file dirname [file normalize [info script]]]]
 
-    # Each cell's inputs and its outputs with their Liberty functions
+    # Inputs and output functions
     variable cells {
         dsm_inv_2 {inputs {A}  outputs {Y "!A"}}
         dsm_tap_1 {inputs {}   outputs {}}
@@ -80,8 +80,7 @@ proc char::cell_function {cell output} {
     return [dict get $cells $cell outputs $output]
 }
 
-# Evaluates a Liberty function with !, &, |, ^ and brackets for one state, a
-# dict of pin to 0 or 1.
+# Liberty function of one state
 proc char::evaluate {function state} {
     if {[regexp {[^A-Za-z0-9_!&|^() ]} $function]} {
         error "char: function '$function' holds an operator the characteriser does not read"
@@ -110,7 +109,7 @@ proc char::evaluate {function state} {
     return [expr "($expression) & 1"]
 }
 
-# Every state of the given pins, as dicts, in counting order.
+# States in counting order
 proc char::states {pins} {
     set states {}
     set count [llength $pins]
@@ -126,7 +125,7 @@ proc char::states {pins} {
     return $states
 }
 
-# The Liberty condition of a state, such as "A&!B"; an empty state gives "".
+# Liberty condition of a state
 proc char::condition {state} {
     set terms {}
     dict for {pin level} $state {
@@ -135,8 +134,7 @@ proc char::condition {state} {
     return [join $terms &]
 }
 
-# Each case of one arc: a side state of the other inputs under which the pin
-# moves the output, the input edge and the output edge it gives.
+# Sensitising cases of an arc
 proc char::arc_cases {cell pin output} {
     set function [cell_function $cell $output]
     set others [lsearch -all -inline -not -exact [cell_inputs $cell] $pin]
@@ -153,7 +151,7 @@ proc char::arc_cases {cell pin output} {
     return $cases
 }
 
-# positive_unate, negative_unate or non_unate, from the cases of an arc.
+# Timing sense from the cases
 proc char::timing_sense {cases} {
     set senses {}
     foreach case $cases {
@@ -170,8 +168,7 @@ proc char::timing_sense {cases} {
 # Slowest side state
 # -----------------------------------------------------------------------------
 
-# Takes a list of {label delay} pairs for one grid point and gives the label
-# of the greatest delay. The first of equal delays wins.
+# Label of the greatest delay
 proc char::slowest {pairs} {
     if {![llength $pairs]} {
         error "char: no side state to choose from"
@@ -194,9 +191,8 @@ proc char::slowest {pairs} {
 # Index
 # -----------------------------------------------------------------------------
 
-# Five geometric points with the middle one given and the top one at least
-# the given need. The ratio is at least 2, so that the bottom point is at
-# most a quarter of the middle one.
+# The ratio is at least 2, so that the bottom point is at most a quarter of
+# the middle one, one dsm_inv_2 input on the load index.
 proc char::geometric {middle need} {
     if {$middle <= 0 || $need <= 0} {
         error "char: index from middle $middle and need $need"
@@ -206,8 +202,7 @@ proc char::geometric {middle need} {
     return [lappend points [expr {max($need, $middle * $ratio * $ratio)}]]
 }
 
-# Capacitance of the heaviest net from the measured pin capacitances, a dict
-# of cell,pin to fF.
+# Heaviest net in fF
 proc char::heaviest_load {capacitances} {
     variable heaviest_net
     set total 0.0
@@ -221,14 +216,13 @@ proc char::heaviest_load {capacitances} {
     return [expr {$total + [dict get $heaviest_net wire_margin] * [dict get $heaviest_net wire_ff]}]
 }
 
-# The load index: four unit inputs in the middle and the heaviest net within.
+# Load index
 proc char::load_index {unit_ff heaviest_ff} {
     variable fanout
     return [geometric [expr {$fanout * $unit_ff}] $heaviest_ff]
 }
 
-# The slew index of one corner: the fan-out-of-four slew in the middle and
-# the top at least the slowest output slew at the largest load.
+# Slew index of one corner
 proc char::slew_index {reference_ns top_ns} {
     return [geometric $reference_ns $top_ns]
 }

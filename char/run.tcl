@@ -34,13 +34,6 @@ proc char::corners {path} {
     return $corners
 }
 
-proc char::corner_named {corners name} {
-    foreach corner $corners {
-        if {[dict get $corner name] eq $name} { return $corner }
-    }
-    error "char: no corner $name"
-}
-
 # -----------------------------------------------------------------------------
 # Runs
 # -----------------------------------------------------------------------------
@@ -52,10 +45,7 @@ proc char::cores {} {
     return $count
 }
 
-# Writes each job's deck and runs them all, one folder and one thread each,
-# as many at once as there are cores. Jobs are dicts with label, folder and
-# lines; the result is a dict of label to output. A failed run is named by
-# its label.
+# Decks of all jobs, one core each
 proc char::run_jobs {jobs} {
     set paths {}
     set labels [dict create]
@@ -83,8 +73,7 @@ proc char::run_jobs {jobs} {
     return $results
 }
 
-# Parses one output with the given command prefix, and names the job in any
-# error.
+# Output of one job
 proc char::parse {label command output} {
     if {[string trim $output] eq ""} {
         error "char: $label: ngspice printed nothing"
@@ -99,12 +88,8 @@ proc char::parse {label command output} {
 # Window growth
 # -----------------------------------------------------------------------------
 
-# Runs every point of every job until its edges are seen. A point whose
-# output has not settled at the end of its window is run again with the
-# window grown by the growth factor, at most the set number of times, and
-# then the run fails with the job and the point named. run_round is called
-# with the jobs, each holding its pending points, and the round number, and
-# gives a dict of label to a dict of key to figures or "unsettled".
+# run_round gives, for each job label, each point's figures or "unsettled".
+# Only unsettled points run again, in a window grown by the fixed factor.
 proc char::settle {jobs run_round} {
     variable window_growth
     variable window_rounds
@@ -158,8 +143,7 @@ proc char::settle {jobs run_round} {
     return $results
 }
 
-# One round of real runs: decks from each job's make command, outputs read
-# for each job's figure names.
+# One round of ngspice runs
 proc char::run_round {base jobs round} {
     variable leakage
     set runs {}
@@ -186,8 +170,7 @@ proc char::run_round {base jobs round} {
 # Stage 1: reference chain
 # -----------------------------------------------------------------------------
 
-# Gives a dict of corner name to the fan-out-of-four slew and delay, in s,
-# with the rising and falling figures they are the means of.
+# Reference slew and delay in s
 proc char::reference_stage {base corners} {
     set jobs {}
     foreach corner $corners {
@@ -217,8 +200,7 @@ proc char::pin_window {reference} {
     return [expr {$ramp + 2 * $window_delays * [dict get $reference delay]}]
 }
 
-# Gives a dict of cell,corner to capacitance (pin to rise, fall and mean in
-# fF, the greatest over side states) and leakage (condition to pW).
+# Pin capacitance in fF, leakage in pW
 proc char::pin_stage {base cells corners references} {
     variable leakage
     set leakage [dict create]
@@ -297,8 +279,7 @@ proc char::arcs_of {cell} {
     return $arcs
 }
 
-# Energy drawn from the supply beyond leakage and the CV2 of every load that
-# the supply charges, in fJ.
+# Internal energy in fJ
 proc char::internal_energy {cell pin corner case figures window leak_first leak_last loads} {
     set vdd [dict get $corner vdd]
     set supplied [expr {-[dict get $figures supply] * $vdd}]
@@ -316,8 +297,7 @@ proc char::internal_energy {cell pin corner case figures window leak_first leak_
     return [expr {($supplied - $leaked - $charged) * 1e15}]
 }
 
-# Gives a dict of cell,corner to a dict of arcs {pin output} to tables. Each
-# table entry is that of the slowest case of its output edge at that point.
+# Tables of the slowest case at each point
 proc char::arc_stage {base cells corners references slews loads} {
     variable leakage
     set middle_load [lindex $loads 2]
@@ -392,8 +372,7 @@ proc char::arc_stage {base cells corners references slews loads} {
     return $tables
 }
 
-# Greatest output slew at the largest input slew and load, over every arc and
-# edge of one corner, in ns.
+# Slowest output slew at the top corner of the grid
 proc char::slowest_edge_slew {tables corner_name} {
     set worst 0.0
     dict for {place arcs} $tables {

@@ -3,8 +3,7 @@
 # =============================================================================
 
 namespace eval char {
-    # Grid point of the typical tables that gives every specify delay: the
-    # fan-out-of-four slew and a load of four dsm_inv_2 inputs
+    # Reference slew and four dsm_inv_2 inputs
     variable specify_point {2 2}
 
     variable descriptions {
@@ -14,8 +13,7 @@ namespace eval char {
     }
 }
 
-# The rise and fall delays, as Liberty prints them, of one arc at the
-# specify point of a typical table.
+# Delays as the Liberty prints them
 proc char::specify_delays {table} {
     variable specify_point
     lassign $specify_point i j
@@ -29,7 +27,7 @@ proc char::specify_delays {table} {
     return $delays
 }
 
-# Writes one cell's model. tables holds the cell's arcs at the typical corner.
+# Model of one cell
 proc char::verilog_text {cell tables} {
     variable descriptions
     set outputs [cell_outputs $cell]

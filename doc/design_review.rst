@@ -56,7 +56,7 @@ The review's findings are listed below.
        wall time and core count.
      - ``.ci/run`` prints the wall time and core count of each stage, among them
        ``stage lib`` for the characterisation. The whole run measured on 2 cores
-       is given in the dsm Library Datasheet, section 8.
+       is given in the dsm Library Datasheet, section 9.
    * - R4
      - A fixed settle window measures the window and not the cell.
      - high

@@ -279,6 +279,12 @@ proc case_text {cases} {
     }
 }
 
+# Pin decks build states in counting order and arc decks by merging the side
+# state with the pin, so both must give the same label
+test char-5.10 {a state's label keeps to the pin names, not to the order given} -body {
+    list [char::state_label {B 0 A 1}] [char::state_label {A 1 B 0}] [char::state_label {}]
+} -result {s10 s10 s}
+
 test char-5.8 {the inverter arc is negative unate} -body {
     set found [char::arc_cases dsm_inv_2 A Y]
     list [char::timing_sense $found] {*}[case_text $found]

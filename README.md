@@ -6,7 +6,8 @@ Magic Tcl procedure on a 5.44 um row of `dsm_site`, has a hand-written CDL schem
 and its LEF is written by Magic from the layout. Logic uses the lvt nfet and the
 standard pfet of the kit at L = 0.15 um and at least 0.42 um wide.
 
-This release holds the row template and three cells.
+This release holds the row template and three cells, with Liberty at two corners
+and a Verilog model of each cell from the project's own characteriser.
 
 | Cell        | Function               | Size (sites) |
 |-------------|------------------------|-------------:|
@@ -18,7 +19,7 @@ This release holds the row template and three cells.
 
 On a fresh machine, from the repository root:
 
-    make all      # every view: layouts, extracted netlists, LEF compared with the committed LEF
+    make all      # layouts, extracted netlists, LEF, Liberty and Verilog; LEF and Verilog must equal the committed ones
     make check    # tcltest suites, the five-corner bench runs, then signoff run signoff/dsm.toml
 
 `make check` ends with the last line of `signoff`. Only `SIGNOFF PASS` is signed off.
@@ -34,7 +35,7 @@ schematics, the LEF and the specification rows, and these tools.
 |---------------------|---------------------------------------------------------|
 | Magic               | layout from Tcl, GDS, LEF, and extraction inside signoff|
 | netgen              | LVS inside signoff                                      |
-| ngspice             | benches, sizing and corner runs                         |
+| ngspice             | benches, sizing, corner runs and characterisation       |
 | KLayout             | the kit's DRC deck inside signoff                       |
 | OpenROAD            | tap placement runs for the tap datasheet                |
 | tclsh and tcltest   | drivers and unit tests                                  |
@@ -48,10 +49,12 @@ is replaced by another.
 | Path                     | Contents                                              |
 |--------------------------|-------------------------------------------------------|
 | `tech/`                  | site LEF, template procedures, layer constants        |
-| `cells/NAME/`            | layout Tcl, CDL, committed LEF, datasheet notes       |
+| `cells/NAME/`            | layout Tcl, CDL, committed LEF and Verilog, datasheet |
+| `char/`                  | characteriser, Liberty and Verilog writers            |
+| `lib/`                   | committed Liberty of each corner                      |
 | `bench/`                 | SPICE benches and their Tcl drivers                   |
 | `signoff/`               | `dsm.toml`, the locked `dsm.limits.toml`, `pending`   |
 | `tests/`                 | tcltest suites, `cases/`, `fixtures/`, `faults/`      |
-| `doc/`                   | library documents, among them the design review table |
+| `doc/`                   | library datasheet and the design review table         |
 
 Everything built goes under `build/`, which is not committed.
