@@ -48,7 +48,7 @@ proc char::typical_corner {corners} {
 # Header notes
 # -----------------------------------------------------------------------------
 
-proc char::notes {corner reference slews loads unit heaviest version} {
+proc char::notes {corner reference loads unit heaviest version} {
     variable heaviest_net
     variable window_delays
     variable window_growth
@@ -192,7 +192,7 @@ proc char::main {} {
             if {[dict exists $pins $cell,$name]} { dict set data $cell [dict get $pins $cell,$name] }
             if {[dict exists $tables $cell,$name]} { dict set corner_tables $cell [dict get $tables $cell,$name] }
         }
-        set notes [notes $corner [dict get $references $name] [dict get $slews $name] $loads $unit $heaviest $version]
+        set notes [notes $corner [dict get $references $name] $loads $unit $heaviest $version]
         set path [file join $root build lib dsm_$name.lib]
         write_file $path [liberty_text $corner [dict get $slews $name] $loads $names $areas $data $corner_tables $notes]
         puts "char: wrote [file join build lib dsm_$name.lib]"

@@ -170,7 +170,8 @@ in the text that the Liberty prints, so that each delay is its table entry exact
 --------------------
 
 The inverter's figures at both corners are given below, at the specify point of
-section 6. The table is that of the dsm_inv_2 datasheet, section 4.
+section 6. They are read from the Liberty that ``make lib`` writes, and the table
+is that of the dsm_inv_2 datasheet, section 4.
 
 .. include:: ../cells/dsm_inv_2/dsm_inv_2.rst
    :start-after: .. table-start
@@ -192,12 +193,18 @@ Stated point                      the reference slew and four dsm_inv_2 inputs
 ``max_capacitance``               the top of the load index, both corners
 ``max_transition``                the top of the slew index, both corners
 Slew index top                    every output slew at the largest load
-Leakage of dsm_inv_2 at tt        off currents of the architecture, section 3.2,
-                                  times the off widths, within 30 %
+Leakage of dsm_inv_2               off currents of the architecture, section 3.2,
+                                  times the off widths, within 30 %, both states
+                                  at tt and ss
 Capacitance of A at tt            gate area times the oxide capacitance of the
                                   models, within 30 %
 Energy of dsm_inv_2 at tt         one transient of a whole cycle, within 10 %
 ================================  ==================================================
+
+One of these cases fails and stands in ``tests/misses``. At ss the 0.42 um pfets
+leak 0.53 times what the width scaling of the 1 um figure gives, so the hand
+calculation misses the Liberty figure of the state with A high, which the signoff
+check ``arcs`` confirms.
 
 9. Run Time
 -----------

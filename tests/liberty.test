@@ -166,6 +166,18 @@ test liberty-3.2 {leakage with A high against the pfet off current} -body {
     expr {abs($ratio - 1) < 0.3}
 } -result 1
 
+# At ss the same section gives 34.0 nA/um and 290,000 for the nfet, 17.0 nA/um
+# and 15,100 for the pfet.
+test liberty-3.3 {leakage with A low against the nfet off current at ss} -body {
+    set ratio [expr {[leakage ss_025C_0v50 !A] / [off_power_pw 34.0 290000 2.40]}]
+    expr {abs($ratio - 1) < 0.3}
+} -result 1
+
+test liberty-3.4 {leakage with A high against the pfet off current at ss} -body {
+    set ratio [expr {[leakage ss_025C_0v50 A] / [off_power_pw 17.0 15100 0.84]}]
+    expr {abs($ratio - 1) < 0.3}
+} -result 1
+
 # -----------------------------------------------------------------------------
 # Input capacitance against gate area
 # -----------------------------------------------------------------------------
