@@ -193,7 +193,7 @@ Stated point                      the reference slew and four dsm_inv_2 inputs
 ``max_capacitance``               the top of the load index, both corners
 ``max_transition``                the top of the slew index, both corners
 Slew index top                    every output slew at the largest load
-Leakage of dsm_inv_2               off currents of the architecture, section 3.2,
+Leakage of dsm_inv_2              off currents of the architecture, section 3.2,
                                   times the off widths, within 30 %, both states
                                   at tt and ss
 Capacitance of A at tt            gate area times the oxide capacitance of the
