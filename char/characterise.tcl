@@ -174,7 +174,7 @@ proc char::main {} {
             set top   [expr {[lindex [dict get $slews $name] end] * 1e9}]
             puts [format "char: %s round %d, largest input slew %.4g ns, slowest output slew there %.4g ns" \
                 $name $round $top $worst]
-            if {$worst > $top} {
+            if {[slew_short $top $worst]} {
                 set reference [dict get $references $name slew]
                 dict set slews $name [slew_index $reference [expr {$slew_growth * $worst * 1e-9}]]
                 lappend next $corner

@@ -223,6 +223,16 @@ proc char::load_index {unit_ff heaviest_ff} {
 }
 
 # Slew index of one corner
-proc char::slew_index {reference_ns top_ns} {
-    return [geometric $reference_ns $top_ns]
+proc char::slew_index {reference top} {
+    return [geometric $reference $top]
+}
+
+# A cell at its table edge must drive another inside its table.
+proc char::slew_short {top_ns slowest_ns} {
+    foreach value [list $top_ns $slowest_ns] {
+        if {![string is double -strict $value] || $value != $value || $value <= 0} {
+            error "char: slew '$value' is no positive number"
+        }
+    }
+    return [expr {$slowest_ns > $top_ns}]
 }

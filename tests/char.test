@@ -237,6 +237,38 @@ test char-4.3 {each run folder keeps ngspice to one thread} -body {
 } -result {set num_threads=1}
 
 # -----------------------------------------------------------------------------
+# Settle limit
+# -----------------------------------------------------------------------------
+
+# An RC of 1 us on the output node of dsm_inv_2 comes within 1 % of VDD of its
+# final 0.5 V at 4.605 us, so a window of 4.58 us falls just short and one of
+# 4.63 us is just past. No models are read.
+proc settle_probe {window} {
+    set lines [list "* settle probe" \
+        "Vin  in     0  PULSE(0 0.5 0 1n 1n 1 2)" \
+        "R1   in     out_y  1k" \
+        "C1   out_y  0  1n" \
+        ".control" \
+        "set level_y_s1 = 0.5" \
+        "tran 10n $window 0 10n" \
+        {*}[char::settle_lines dsm_inv_2 {vdd 0.5} 0 s1] \
+        "print settled_0" \
+        ".endc" ".end"]
+    set label "settle probe at $window"
+    set outputs [char::run_jobs [list [dict create label $label \
+        folder [file join $::runs run settle_$window] lines $lines]]]
+    dict get [char::parse $label {char::point_figures 0 {}} [dict get $outputs $label]] 0
+}
+
+test char-4.4 {an output 1 % of VDD and a little more from its level is unsettled} -body {
+    settle_probe 4.58u
+} -result unsettled
+
+test char-4.5 {an output just within 1 % of VDD of its level is settled} -body {
+    settle_probe 4.63u
+} -result {}
+
+# -----------------------------------------------------------------------------
 # Functions and arcs
 # -----------------------------------------------------------------------------
 
@@ -335,6 +367,19 @@ test char-6.4 {a need just past four middles sets the top} -body {
     list [char::number [lindex $points end]] [expr {[lindex $points end] >= 72.0}] \
         [expr {[lindex $points 2] == $middle}]
 } -result {72.000 1 1}
+
+test char-6.11 {an output slew just past the largest input slew raises the top} -body {
+    list [char::slew_short 795.21 795.22] [char::slew_short 795.21 795.21] \
+        [char::slew_short 795.22 795.21]
+} -result {1 0 0}
+
+test char-6.12 {a slew that is no positive number fails} -body {
+    lmap pair {{795.21 nan} {0 705.93} {795.21 slow}} {
+        catch {char::slew_short {*}$pair} message
+        set message
+    }
+} -result {{char: slew 'nan' is no positive number} {char: slew '0' is no positive number}\
+    {char: slew 'slow' is no positive number}}
 
 test char-6.5 {a zero or negative middle or need fails} -body {
     lmap pair [list {0 51.986} [list $middle 0] {-17.7944 51.986} [list $middle -1]] {
