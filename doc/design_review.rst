@@ -66,7 +66,7 @@ The review's findings are listed below.
        ``bench/inv2_sizing.sp`` read DC operating points and DC sweeps only. Every
        transient window of the characteriser is a multiple of the delay that its
        reference chain measures at that corner, and an edge that has not settled
-       grows the window twice over, at most three times, before the run fails
+       doubles the window, at most three times, before the run fails
        (``tests/char.test``, window growth). The levels benches of the other logic
        cells come in steps 3 and 5, and the study in step 9.
    * - R5
