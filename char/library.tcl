@@ -14,10 +14,9 @@ namespace eval char {
 
     # The heaviest net of the MAC, from the architecture, section 7, and finding
     # R10 of the design review. A sign line A feeds nine XNOR inputs and one
-    # adder input. Until those cells are
-    # drawn, each sink counts as the largest input of the library so far, the
-    # dsm_inv_2 input. The wire is the 5 fF of finding R10 until a routed block
-    # gives its own.
+    # adder input. Until those cells are drawn, each sink counts as the largest
+    # input of the library so far, the dsm_inv_2 input. The wire is the 5 fF of
+    # finding R10 until a routed block gives its own.
     variable heaviest_net {
         sinks       {{dsm_inv_2 A 10}}
         wire_ff     5.0
