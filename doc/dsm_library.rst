@@ -218,13 +218,13 @@ that the stage printed.
 Stage                               Wall (s)
 ==================================  ==========
 Packages and tools                  5
-``make all``                        47
-of which characterisation (lib)     41
-``make test``, tcltest suites       41
-``make corners``                    19
-``make sizing``                     137
-``make signoff``                    21
-Whole run                           270
+``make all``                        51
+of which characterisation (lib)     43
+``make test``, tcltest suites       49
+``make corners``                    25
+``make sizing``                     126
+``make signoff``                    17
+Whole run                           273
 ==================================  ==========
 
 The characteriser made 8 ngspice runs: a reference chain, two pin decks and one
