@@ -19,7 +19,7 @@ and a Verilog model of each cell from the project's own characteriser.
 
 On a fresh machine, from the repository root:
 
-    make all      # layouts, extracted netlists, LEF, Liberty and Verilog; LEF and Verilog must equal the committed ones
+    make all      # layouts, extracted netlists, LEF, Liberty and Verilog under build/
     make check    # tcltest suites, the five-corner bench runs, then signoff run signoff/dsm.toml
 
 `make check` ends with the last line of `signoff`. Only `SIGNOFF PASS` is signed off.
