@@ -2,14 +2,14 @@
 # Makefile  Build and check of the dsm library
 # =============================================================================
 
-CELLS    := dsm_inv_2 dsm_tap_1 dsm_tie_1
+CELLS    := dsm_inv_2 dsm_tap_1 dsm_tie_1 dsm_xnor2_2 dsm_and2_2
 BUILD    := build
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC    := magic -dnull -noconsole -rcfile $(MAGICRC)
 TEMPLATE := tech/dsm_template.tcl tech/dsm_layers.tcl tech/build_cell.tcl
 
 CORNERS  := tt_025C_0v50 ss_025C_0v50
-CHAR     := $(wildcard char/*.tcl) bench/ngspice.tcl bench/limits.tcl
+CHAR     := $(wildcard char/*.tcl) bench/ngspice.tcl bench/limits.tcl bench/rst.tcl
 
 GDS       := $(CELLS:%=$(BUILD)/gds/%.gds)
 CDL       := $(foreach cell,$(CELLS),cells/$(cell)/$(cell).cdl)
@@ -77,12 +77,13 @@ test: extract
 
 # signoff signs off tt and ss; the own runs below add ff, sf and fs
 corners: extract
-	@start=$$(date +%s); tclsh bench/corners.tcl tie_dc; status=$$?; $(STAMP); exit $$status
+	@start=$$(date +%s); tclsh bench/corners.tcl tie_dc xnor2_levels and2_levels; \
+	    status=$$?; $(STAMP); exit $$status
 
-# The sizing bench writes its table afresh; a table that moves must be committed.
+# The sizing driver writes every table afresh; a table that moves must be committed.
 sizing:
-	@start=$$(date +%s); tclsh bench/inv2_sizing.tcl \
-	    && git diff --exit-code -- cells/dsm_inv_2/sizing.rst; status=$$?; $(STAMP); exit $$status
+	@start=$$(date +%s); tclsh bench/sizing.tcl \
+	    && git diff --exit-code -- 'cells/*/sizing.rst'; status=$$?; $(STAMP); exit $$status
 
 signoff: cells
 	@start=$$(date +%s); signoff run signoff/dsm.toml; status=$$?; $(STAMP); exit $$status

@@ -67,46 +67,58 @@ proc corners::judge {row value} {
 # Runs
 # -----------------------------------------------------------------------------
 
+# The deck's own lines after its title, which signoff also takes as the title.
+proc corners::body {bench} {
+    variable root
+    set path [file join $root bench $bench.sp]
+    if {![file readable $path]} {
+        error "corners: no deck $path"
+    }
+    set channel [open $path]
+    set lines [lrange [split [read $channel] "\n"] 1 end]
+    close $channel
+    return $lines
+}
+
 proc corners::deck {bench corner} {
     variable root
     variable vdd
     variable temp
     global env
-    set path [file join $root bench $bench.sp]
-    if {![file readable $path]} {
-        error "corners: no deck $path"
-    }
     set netlists [lsort [glob -nocomplain [file join $root build extracted *.spice]]]
     if {[llength $netlists] == 0} {
         error "corners: no extracted netlists; run make extract"
     }
-    set channel [open $path]
-    set body [lrange [split [read $channel] "\n"] 1 end]
-    close $channel
     set lines [list "* $bench at $corner, $vdd V, $temp C"]
     lappend lines ".lib \"$env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice\" $corner"
     lappend lines ".temp $temp" ".param vdd=$vdd"
     foreach netlist $netlists {
         lappend lines ".include \"$netlist\""
     }
-    return [join [concat $lines $body] "\n"]
+    return [join [concat $lines [body $bench]] "\n"]
 }
 
-# One run folder a corner, all corners at once, up to the core count.
-proc corners::run {bench names} {
+# One run folder a bench and corner, all at once, up to the core count. Gives
+# a dict of bench to corner to figures.
+proc corners::run {benches names} {
     variable root
     variable process
+    set jobs  {}
     set paths {}
-    foreach corner $process {
-        lappend paths [ngspice::prepare_run [file join $root build corners $bench $corner] \
-            run.sp [deck $bench $corner]]
+    foreach bench $benches {
+        foreach corner $process {
+            set path [ngspice::prepare_run [file join $root build corners $bench $corner] \
+                run.sp [deck $bench $corner]]
+            lappend jobs $bench $corner $path
+            lappend paths $path
+        }
     }
     if {[catch {ngspice::run_decks $paths [exec nproc]} outputs]} {
         error "corners: $outputs"
     }
     set results [dict create]
-    foreach corner $process path $paths {
-        dict set results $corner [figures [dict get $outputs $path] $names]
+    foreach {bench corner path} $jobs {
+        dict set results $bench $corner [figures [dict get $outputs $path] [dict get $names $bench]]
     }
     return $results
 }
@@ -115,40 +127,47 @@ proc corners::run {bench names} {
 # Report
 # -----------------------------------------------------------------------------
 
-proc corners::main {bench} {
+proc corners::main {benches} {
     variable root
     variable process
-    set rows [spec_rows [file join $root signoff dsm.limits.toml] $bench]
-    if {[llength $rows] == 0} {
-        error "corners: no five-corner specification row names $bench"
+    set limits  [file join $root signoff dsm.limits.toml]
+    set names   [dict create]
+    set rows_of [dict create]
+    foreach bench $benches {
+        set rows [spec_rows $limits $bench]
+        if {[llength $rows] == 0} {
+            error "corners: no five-corner specification row names $bench"
+        }
+        dict set rows_of $bench $rows
+        dict set names $bench [lsort -unique [lmap row $rows {dict get $row figure}]]
     }
-    set names {}
-    foreach row $rows { lappend names [dict get $row figure] }
-    set results [run $bench [lsort -unique $names]]
+    set results [run $benches $names]
 
     set missed 0
     puts [format "%-12s %-14s %s" row figure [join [lmap c $process {format %10s $c}] " "]]
-    foreach row $rows {
-        set line [format "%-12s %-14s" [dict get $row name] [dict get $row figure]]
-        foreach corner $process {
-            foreach value [dict get $results $corner [dict get $row figure]] {
-                set mark [expr {[judge $row $value] eq "met" ? " " : "*"}]
-                append line [format " %9.4g%s" $value $mark]
-                if {$mark eq "*"} { incr missed }
+    foreach bench $benches {
+        foreach row [dict get $rows_of $bench] {
+            set line [format "%-12s %-14s" [dict get $row name] [dict get $row figure]]
+            foreach corner $process {
+                foreach value [dict get $results $bench $corner [dict get $row figure]] {
+                    set mark [expr {[judge $row $value] eq "met" ? " " : "*"}]
+                    append line [format " %9.4g%s" $value $mark]
+                    if {$mark eq "*"} { incr missed }
+                }
             }
+            puts $line
         }
-        puts $line
     }
-    puts "corners: $bench, [llength $rows] rows at [llength $process] corners, $missed outside (*)"
+    puts "corners: [join $benches {, }] at [llength $process] corners, $missed outside (*)"
     return $missed
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[llength $argv] != 1} {
-        puts stderr "usage: tclsh bench/corners.tcl BENCH"
+    if {[llength $argv] == 0} {
+        puts stderr "usage: tclsh bench/corners.tcl BENCH ..."
         exit 2
     }
-    if {[catch {corners::main [lindex $argv 0]} missed]} {
+    if {[catch {corners::main $argv} missed]} {
         puts stderr $missed
         exit 1
     }

@@ -124,11 +124,12 @@ proc ngspice::run_decks {paths limit} {
 # -----------------------------------------------------------------------------
 
 # Gives each name with every value printed under it. Any error line fails the
-# run, even when every figure was printed.
+# run, even when every figure was printed, and so does a vector that the
+# control block names and ngspice lacks, which it reports as a warning only.
 proc ngspice::figures {text names} {
     set figures [dict create]
     foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*error} $line]} {
+        if {[regexp -nocase {^\s*error} $line] || [regexp -nocase {^\s*warning from checkvalid} $line]} {
             error "ngspice reported '[string trim $line]'"
         }
         foreach name $names {

@@ -5,7 +5,8 @@
 set char_folder [file dirname [file normalize [info script]]]
 source [file join [file dirname $char_folder] bench ngspice.tcl]
 source [file join [file dirname $char_folder] bench limits.tcl]
-foreach part {library deck run liberty verilog} {
+source [file join [file dirname $char_folder] bench rst.tcl]
+foreach part {library deck run liberty verilog figures} {
     source [file join $char_folder $part.tcl]
 }
 unset char_folder part
@@ -86,8 +87,9 @@ proc char::notes {corner reference loads unit heaviest version} {
         "                [number [expr {[dict get $reference slew] * $ns}]] ns and a delay of [number [expr {[dict get $reference delay] * $ns}]] ns at $name" \
         "  loads         geometric, [number [lindex $loads 2]] fF in the middle ($fanout dsm_inv_2 inputs of" \
         "                [number $unit] fF at the typical corner), ratio at least 2 and the top" \
-        "                at least the heaviest net, [number $heaviest] fF ([heaviest_text] and" \
-        "                [dict get $heaviest_net wire_margin] x [dict get $heaviest_net wire_ff] fF of wire)" \
+        "                at least the heaviest net, [number $heaviest] fF" \
+        "  heaviest net  [heaviest_text]," \
+        "                and [dict get $heaviest_net wire_margin] x [dict get $heaviest_net wire_ff] fF of wire" \
         "  slews         geometric, the reference slew in the middle and the top at least" \
         "                the slowest output slew at the largest load" \
         "  limits        max_capacitance and max_transition are the table edges" \
@@ -100,7 +102,13 @@ proc char::heaviest_text {} {
     set parts {}
     foreach sink [dict get $heaviest_net sinks] {
         lassign $sink cell pin count
-        lappend parts "$count x $cell $pin"
+        if {$cell eq "*"} {
+            lappend parts "$count x the largest input of the library"
+        } elseif {$pin eq "*"} {
+            lappend parts "$count x the largest $cell input"
+        } else {
+            lappend parts "$count x $cell $pin"
+        }
     }
     return [join $parts ", "]
 }
@@ -124,6 +132,7 @@ proc char::main {} {
     variable slew_start
     variable slew_growth
     variable slew_rounds
+    variable specify_point
     set started [clock milliseconds]
     set base    [file join $root build char]
     file delete -force $base
@@ -184,6 +193,7 @@ proc char::main {} {
     }
 
     # Liberty of each corner and Verilog from the typical tables
+    set figures [dict create]
     foreach corner $corners {
         set name [dict get $corner name]
         set data [dict create]
@@ -196,6 +206,19 @@ proc char::main {} {
         set path [file join $root build lib dsm_$name.lib]
         write_file $path [liberty_text $corner [dict get $slews $name] $loads $names $areas $data $corner_tables $notes]
         puts "char: wrote [file join build lib dsm_$name.lib]"
+
+        # datasheet rows of the timed cells
+        set limits [dict create capacitance [lindex $loads end] \
+            transition [expr {[lindex [dict get $slews $name] end] * 1e9}]]
+        dict for {cell cell_tables} $corner_tables {
+            dict lappend figures $cell [figure_rows $cell [dict get $data $cell] $cell_tables \
+                $limits [expr {[lindex [dict get $slews $name] [lindex $specify_point 0]] * 1e9}]]
+        }
+    }
+    set corner_names [lmap corner $corners {dict get $corner name}]
+    dict for {cell rows} $figures {
+        write_file [file join $root build figures ${cell}_figures.rst] \
+            [figures_text $cell $corner_names $rows]
     }
     foreach cell $names {
         set cell_tables [expr {[dict exists $tables $cell,[dict get $typical name]] ? [dict get $tables $cell,[dict get $typical name]] : {}}]

@@ -7,18 +7,22 @@ namespace eval char {
 
     # Inputs and output functions
     variable cells {
-        dsm_inv_2 {inputs {A}  outputs {Y "!A"}}
-        dsm_tap_1 {inputs {}   outputs {}}
-        dsm_tie_1 {inputs {}   outputs {HI "1" LO "0"}}
+        dsm_inv_2   {inputs {A}   outputs {Y "!A"}}
+        dsm_tap_1   {inputs {}    outputs {}}
+        dsm_tie_1   {inputs {}    outputs {HI "1" LO "0"}}
+        dsm_xnor2_2 {inputs {A B} outputs {Y "!(A^B)"}}
+        dsm_and2_2  {inputs {A B} outputs {Y "A&B"}}
     }
 
     # The heaviest net of the MAC, from the architecture, section 7, and finding
     # R10 of the design review. A sign line A feeds nine XNOR inputs and one
-    # adder input. Until those cells are drawn, each sink counts as the largest
-    # input of the library so far, the dsm_inv_2 input. The wire is the 5 fF of
-    # finding R10 until a routed block gives its own.
+    # adder input. A sink pin of * is the cell's largest input, because the
+    # Booth netlist that picks the XNOR pin is not written yet, and a sink cell
+    # of * is the largest input of the library, which stands in for the adder
+    # until it is drawn. The wire is the 5 fF of finding R10 until a routed
+    # block gives its own.
     variable heaviest_net {
-        sinks       {{dsm_inv_2 A 10}}
+        sinks       {{dsm_xnor2_2 * 9} {* * 1}}
         wire_ff     5.0
         wire_margin 1.5
     }
@@ -202,16 +206,28 @@ proc char::geometric {middle need} {
     return [lappend points [expr {max($need, $middle * $ratio * $ratio)}]]
 }
 
+# Capacitance of one sink, where * takes the largest input
+proc char::sink_capacitance {capacitances cell pin} {
+    set found {}
+    dict for {key value} $capacitances {
+        lassign [split $key ,] key_cell key_pin
+        if {($cell eq "*" || $cell eq $key_cell) && ($pin eq "*" || $pin eq $key_pin)} {
+            lappend found $value
+        }
+    }
+    if {![llength $found]} {
+        error "char: no capacitance measured for $cell $pin, a sink of the heaviest net"
+    }
+    return [tcl::mathfunc::max {*}$found]
+}
+
 # Heaviest net in fF
 proc char::heaviest_load {capacitances} {
     variable heaviest_net
     set total 0.0
     foreach sink [dict get $heaviest_net sinks] {
         lassign $sink cell pin count
-        if {![dict exists $capacitances $cell,$pin]} {
-            error "char: no capacitance measured for $cell $pin, a sink of the heaviest net"
-        }
-        set total [expr {$total + $count * [dict get $capacitances $cell,$pin]}]
+        set total [expr {$total + $count * [sink_capacitance $capacitances $cell $pin]}]
     }
     return [expr {$total + [dict get $heaviest_net wire_margin] * [dict get $heaviest_net wire_ff]}]
 }

@@ -7,9 +7,11 @@ namespace eval char {
     variable specify_point {2 2}
 
     variable descriptions {
-        dsm_inv_2 "drive-2 inverter"
-        dsm_tap_1 "well tap, no logic"
-        dsm_tie_1 "tie high and low"
+        dsm_inv_2   "drive-2 inverter"
+        dsm_tap_1   "well tap, no logic"
+        dsm_tie_1   "tie high and low"
+        dsm_xnor2_2 "pass-transistor XNOR"
+        dsm_and2_2  "pass-transistor AND"
     }
 }
 

@@ -62,13 +62,15 @@ The review's findings are listed below.
      - high
      - Levels come from DC operating points, and study time bases from delays
        measured at that supply and corner.
-     - ``bench/tie_dc.sp``, ``bench/inv2_levels.sp`` (row ``inv2_045``) and
-       ``bench/inv2_sizing.sp`` read DC operating points and DC sweeps only. Every
-       transient window of the characteriser is a multiple of the delay that its
-       reference chain measures at that corner, and an edge that has not settled
-       doubles the window, at most three times, before the run fails
-       (``tests/char.test``, window growth). The levels benches of the other logic
-       cells come in steps 3 and 5, and the study in step 9.
+     - ``bench/tie_dc.sp``, the levels benches ``bench/inv2_levels.sp``,
+       ``bench/xnor2_levels.sp`` and ``bench/and2_levels.sp`` (rows ``inv2_045``,
+       ``xnor2_swing``, ``and2_swing``, ``xnor2_045`` and ``and2_045``) and the
+       sizing decks of ``bench/sizing.tcl`` read DC operating points and DC sweeps
+       only. Every transient window of the characteriser is a multiple of the
+       delay that its reference chain measures at that corner, and an edge that
+       has not settled doubles the window, at most three times, before the run
+       fails (``tests/char.test``, window growth). The levels benches of the cells
+       of step 5 come with them, and the study in step 9.
    * - R5
      - A full adder whose inner nodes are S and CO gives S = CO = 1 for all-zero
        inputs.
@@ -88,8 +90,8 @@ The review's findings are listed below.
      - medium
      - Leakage runs set gmin to 1e-15, and the decap and diode figures are held to
        hand calculations.
-     - ``bench/tie_dc.sp``, the sizing bench and every deck of the characteriser
-       set gmin to 1e-15. ``tests/liberty.test`` holds the inverter's Liberty
+     - ``bench/tie_dc.sp``, the levels benches, the sizing decks and every deck
+       of the characteriser set gmin to 1e-15. ``tests/liberty.test`` holds the inverter's Liberty
        leakage to the device off currents of the architecture, section 3.2, and
        the signoff check ``arcs`` simulates each leakage state again at 1e-15. The
        decap and diode benches with their hand checks come in step 6.
@@ -116,7 +118,10 @@ The review's findings are listed below.
        that load, and bits 7 and 8 share one AND for B and MD[7].
      - The characteriser sets the top load at or above the heaviest net and
        raises the top slew until it covers the slowest output slew at the top
-       load. ``tests/liberty.test`` (limits at the table edges) holds both in the
+       load. The heaviest net now counts its nine XNOR sinks at the measured
+       input of dsm_xnor2_2 (49.279 fF), and the slowest output slew, that of
+       dsm_xnor2_2, raised the top slew at both corners in ``make lib``.
+       ``tests/liberty.test`` (limits at the table edges) holds both in the
        committed Liberty. The index and its reasons are in the dsm Library
        Datasheet, section 4. The load ratio that each block flow prints and the
        shared AND come with the blocks of step 4.
@@ -153,9 +158,14 @@ The hazards found by simulation before the review are listed below.
      - An input passed to the output fights the restoring pull-down and latches B
        low at sf.
      - Inputs drive gates only, and passed data comes from an inner inverter.
-     - The levels benches at sf and fs through ``bench/corners.tcl``, which runs a
-       bench at all five process corners, in step 3. The runner serves the tie
-       bench now.
+     - Two runs with driven inputs, both in every CI run. ``make sizing`` runs the
+       sizing decks of dsm_xnor2_2 and dsm_and2_2 with both inputs driven by
+       least-width inverters at all five process corners, and fails if a corner
+       lacks full levels. ``make corners`` runs ``bench/xnor2_levels.sp`` and
+       ``bench/and2_levels.sp``, with inputs driven by dsm_inv_2, at all five
+       corners through ``bench/corners.tcl``, and fails on a swing under 90 %.
+       The sf and fs runs of both are the ones that signoff's corners do not
+       include. The figures are in the datasheets of the two cells, section 3.
    * - H2
      - An nfet_01v8_lvt under 0.42 um has no model bin, and Magic flags
        diff/tap.2.
@@ -182,4 +192,7 @@ The hazards found by simulation before the review are listed below.
      - With a transmission gate passing B, a removed AND pull-up leaves the DC level
        full.
      - The high output of ``dsm_and2_2`` comes from the restoring pull-up.
-     - The row ``and2_swing`` and the fault ``and2_pullup_removed``, in step 3.
+     - The row ``and2_swing``, which ``bench/and2_levels.sp`` measures on the
+       extracted cell, and the fault ``and2_pullup_removed``
+       (``tests/faults/and2_pullup_removed.patch``), which takes p3 and p4 out of
+       the layout and which the signoff check ``faults`` catches in ``and2_swing``.

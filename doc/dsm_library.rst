@@ -10,7 +10,9 @@ dsm Library Datasheet
 
 The dsm library holds SKY130 standard cells for a 0.5 V supply, drawn for the
 critical path of a near-threshold multiply-accumulate block. This release holds
-three cells. Each cell has the views listed below.
+five cells: the inverter dsm_inv_2, the pass-transistor cells dsm_xnor2_2 and
+dsm_and2_2, the tap dsm_tap_1 and the tie dsm_tie_1. Each cell has the views listed
+below.
 
 ============  =====================================  ==============================
 View          Files                                  Made by
@@ -20,11 +22,15 @@ Schematic     ``cells/NAME/NAME.cdl``                written by hand
 LEF           ``cells/NAME/NAME.lef``                Magic, from the layout
 Liberty       ``lib/dsm_CORNER.lib``                 ``make lib``
 Verilog       ``cells/NAME/NAME.v``                  ``make lib``
+Figures       ``cells/NAME/NAME_figures.rst``        ``make lib``
+Sizing        ``cells/NAME/sizing.rst``              ``make sizing``
 ============  =====================================  ==============================
 
-``make lib`` runs ``tclsh char/characterise.tcl``, which writes both Liberty files
-and every Verilog model under ``build/``. The committed copies must equal them,
-which the signoff check ``rebuilt`` holds in every CI run.
+``make lib`` runs ``tclsh char/characterise.tcl``, which writes both Liberty files,
+every Verilog model and the figures table of each timed cell under ``build/``. The
+committed copies must equal them, which the signoff check ``rebuilt`` holds in every
+CI run. ``make sizing`` runs ``tclsh bench/sizing.tcl``, which writes the sizing
+table of each logic cell, and fails when a committed table moves.
 
 2. Corners
 ----------
@@ -88,10 +94,11 @@ The load index is shared by both corners. Its five points are geometric, with fo
 dsm_inv_2 inputs in the middle and a ratio of at least 2, so that the lowest point
 is one dsm_inv_2 input. The top must cover the heaviest net of the MAC, a sign line
 A, which feeds nine XNOR inputs and one adder input (the architecture, section 7).
-Until the XNOR and the adder are drawn, each of those sinks is counted as the
-largest input of the library so far, the dsm_inv_2 input. Its wire is the 5 fF of
-finding R10 of the Design Review of the dsm Architecture, at a margin of 1.5, until
-a routed block gives its own.
+Each XNOR sink counts as the larger of the two dsm_xnor2_2 inputs, because the Booth
+netlist that picks the pin is not written yet. Until the adder is drawn, its sink
+counts as the largest input of the library, the dsm_inv_2 input. The wire is the
+5 fF of finding R10 of the Design Review of the dsm Architecture, at a margin of
+1.5, until a routed block gives its own.
 
 The figures of the load index are listed below. They come from ``make lib`` and are
 printed in the header of each Liberty file.
@@ -100,13 +107,16 @@ printed in the header of each Liberty file.
 Item                               Value (fF)
 =================================  ===========================================
 One dsm_inv_2 input at tt          4.4486
-Heaviest net                       51.986 = 10 x 4.4486 + 1.5 x 5.0
+Larger dsm_xnor2_2 input (A)       4.1478
+Heaviest net                       49.279 = 9 x 4.1478 + 4.4486 + 1.5 x 5.0
 Load index                         4.4486, 8.8973, 17.795, 35.589, 71.178
 ``max_capacitance``                71.178, the top of the index
 =================================  ===========================================
 
-With a ratio of 2 the top is 16 dsm_inv_2 inputs, 37 % above the heaviest net.
+With a ratio of 2 the top is 16 dsm_inv_2 inputs, 44 % above the heaviest net.
 Once the heaviest net passes 16 inputs, the ratio grows so that the top meets it.
+Counting the XNOR sinks at their measured capacitance took the heaviest net down
+from the 51.986 fF of the previous release, and the load index did not move.
 
 4.2 Input Slews
 ~~~~~~~~~~~~~~~
@@ -120,18 +130,27 @@ drive another inside its table. The characteriser starts the top at 1.5 times th
 reference slew times the ratio of the top load to the middle load, and raises it to
 1.25 times the slowest output slew if that is larger, at most three times.
 
-The slew figures are listed below, from ``make lib``. No corner needed a raise.
+The slew figures are listed below, from ``make lib``. At both corners the first
+top was short of the slowest output slew, which is that of dsm_xnor2_2, whose output
+is driven through a transmission gate from a single-finger inverter. One raise
+covered it at each corner, and the second round of arcs confirmed the new top.
 
 ==========================  ================================  ================================
 Item                        tt_025C_0v50 (ns)                 ss_025C_0v50 (ns)
 ==========================  ================================  ================================
 Reference slew              132.53                            403.80
 Reference delay             171.91                            567.12
-Slew index                  22.089, 54.107, 132.53,           67.300, 164.85, 403.80,
-                            324.64, 795.21                    989.11, 2422.8
-Slowest output slew at top  705.93                            2336.0
-``max_transition``          795.21                            2422.8
+First top                   795.21                            2422.8
+Slowest output slew there   2440                              7977
+Slew index after the raise  5.7590, 27.627, 132.53,           16.353, 81.261, 403.80,
+                            635.80, 3050.1                    2006.6, 9971.0
+Slowest output slew there   2593                              8190
+``max_transition``          3050.1                            9971.0
 ==========================  ================================  ================================
+
+The raise moved the slew index of both Liberty files, so both were written again.
+The middle point is the reference slew, so the entries at the specify point of the
+inverter did not change.
 
 5. Definitions
 --------------
@@ -166,16 +185,28 @@ typical tables at the third input slew and the third load, that is the reference
 slew of tt and four dsm_inv_2 inputs. The writer takes them from the measured data
 in the text that the Liberty prints, so that each delay is its table entry exactly.
 
-7. dsm_inv_2 Figures
---------------------
+7. Cell Figures
+---------------
 
-The inverter's figures at both corners are given below, at the specify point of
-section 6. They are read from the Liberty that ``make lib`` writes, and the table
-is that of the dsm_inv_2 datasheet, section 4.
+Each timed cell's figures at both corners, at the specify point of section 6, are
+in section 4 of its datasheet. The characteriser writes them into
+``cells/NAME/NAME_figures.rst`` from the data of the Liberty. The main figures at
+tt are compared below, from those tables: the larger input capacitance, the larger
+delay and rise slew of the two arcs, and the greatest leakage over the states.
 
-.. include:: ../cells/dsm_inv_2/dsm_inv_2.rst
-   :start-after: .. table-start
-   :end-before: .. table-end
+===============  ==========  ==========  ==========  ==========  ==========
+Cell             Input (fF)  Rise delay  Fall delay  Rise slew   Leakage
+                             (ns)        (ns)        (ns)        (pW)
+===============  ==========  ==========  ==========  ==========  ==========
+dsm_inv_2        4.4486      232.14      109.02      193.25      2.8737
+dsm_xnor2_2      4.1478      660.37      393.52      659.79      4.8005
+dsm_and2_2       4.4005      381.04      359.45      390.09      7.4035
+===============  ==========  ==========  ==========  ==========  ==========
+
+The pass-transistor cells are 1.6 to 3.6 times slower than the inverter, because
+their output is driven through a transmission gate, a pass nfet or a series pair
+from single-finger inverters, and the XNOR's slowest arc, from B, crosses two
+inverters first.
 
 8. Checks of the Figures
 ------------------------
@@ -199,6 +230,21 @@ Leakage of dsm_inv_2              off currents of the architecture, section 3.2,
 Capacitance of A at tt            gate area times the oxide capacitance of the
                                   models, within 30 %
 Energy of dsm_inv_2 at tt         one transient of a whole cycle, within 10 %
+Figures tables of the datasheets  every entry read again from the committed
+                                  Liberty by the readers of the suite
+================================  ==================================================
+
+The sizing and levels figures are checked in ``tests/sizing.test`` and
+``tests/levels.test``, as listed below.
+
+================================  ==================================================
+Figure                            Compared with
+================================  ==================================================
+VM of the dsm_inv_2 table at tt   a bisection of operating points, within 2 mV
+Stack current of the dsm_and2_2   an operating point of the stack alone, set by its
+table at tt                       own parameter line, within 0.5 %
+``swing_pct`` of the levels       ideal stand-in cells with known levels, a weak
+benches                           vector first and last, 1 mV either side of 90 %
 ================================  ==================================================
 
 One of these cases fails and stands in ``tests/misses``. At ss the 0.42 um pfets

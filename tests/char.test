@@ -390,12 +390,23 @@ test char-6.5 {a zero or negative middle or need fails} -body {
     {char: index from middle -17.7944 and need 51.986} {char: index from middle 17.7944 and need -1}}
 
 test char-6.6 {a heaviest net without its sink capacitance fails} -body {
-    char::heaviest_load {}
-} -returnCodes error -result {char: no capacitance measured for dsm_inv_2 A, a sink of the heaviest net}
+    char::heaviest_load {dsm_inv_2,A 4.4486}
+} -returnCodes error -result {char: no capacitance measured for dsm_xnor2_2 *, a sink of the heaviest net}
 
-test char-6.7 {the heaviest net is ten inputs and one and a half wires} -body {
-    char::number [char::heaviest_load {dsm_inv_2,A 4.4486}]
-} -result 51.986
+test char-6.7 {the heaviest net is nine XNOR inputs, the largest input and one and a half wires} -body {
+    char::number [char::heaviest_load {dsm_inv_2,A 4.4486 dsm_xnor2_2,A 3.0 dsm_xnor2_2,B 2.0}]
+} -result 38.949
+
+test char-6.13 {a sink of * takes the larger input in either order} -body {
+    list [char::sink_capacitance {dsm_xnor2_2,A 2.0 dsm_xnor2_2,B 3.0} dsm_xnor2_2 *] \
+         [char::sink_capacitance {dsm_xnor2_2,A 3.0 dsm_xnor2_2,B 2.0} dsm_xnor2_2 *] \
+         [char::sink_capacitance {dsm_inv_2,A 4.0 dsm_xnor2_2,B 3.0} * *] \
+         [char::sink_capacitance {dsm_xnor2_2,B 3.0 dsm_inv_2,A 4.0} * *]
+} -result {3.0 3.0 4.0 4.0}
+
+test char-6.14 {a named sink pin takes that pin alone} -body {
+    char::sink_capacitance {dsm_xnor2_2,A 3.0 dsm_xnor2_2,B 2.0} dsm_xnor2_2 B
+} -result 2.0
 
 test char-6.8 {numbers keep five significant digits} -body {
     lmap value {72.43 0.0898 1003.94 -0.0898 -72.43} {char::number $value}

@@ -91,7 +91,7 @@ test judge-4 {a row with a maximum only ignores the minimum side} -body {
 # The runner's own header at tt must reproduce what signoff simulates at its
 # typical corner, or the skewed corners would be read on a wrong footing.
 test second-1 {tie_dc at tt agrees with signoff sim within 0.5 %} -body {
-    set ours [dict get [corners::run tie_dc {hi_drop_mv lo_rise_mv}] tt]
+    set ours [dict get [corners::run tie_dc {tie_dc {hi_drop_mv lo_rise_mv}}] tie_dc tt]
     set output [exec signoff sim [file join $root signoff dsm.toml] tie_dc \
         --corner tt_025C_0v50 2>@1]
     regexp {hi_drop_mv=([-0-9.e+]+), lo_rise_mv=([-0-9.e+]+)} $output -> hi lo

@@ -2,7 +2,7 @@
 # dsm_inv_2.tcl  Layout of the drive-2 inverter
 # =============================================================================
 
-# Finger widths come from the dsm_inv_2 sizing table of the sizing bench.
+# Finger widths come from the dsm_inv_2 sizing table of bench/sizing.tcl.
 namespace eval dsm_inv_2 {
     variable nfet_width 1.20
     variable pfet_width 0.42

@@ -1,0 +1,479 @@
+# =============================================================================
+# sizing.tcl  Sizing driver of the dsm cells
+# =============================================================================
+
+source [file join [file dirname [file dirname [file normalize [info script]]]] tech dsm_layers.tcl]
+source [file join [file dirname [file normalize [info script]]] ngspice.tcl]
+source [file join [file dirname [file normalize [info script]]] rst.tcl]
+
+namespace eval sizing {
+    variable root       [file dirname [file dirname [file normalize [info script]]]]
+    variable folder     build/sizing
+    variable corners    {tt ss ff sf fs}
+    variable start      $::dsm::const(least_width)
+    variable grid       $::dsm::const(grid)
+    variable step       0.06
+    variable step_count 30
+    variable cells      [dict create]
+}
+
+# -----------------------------------------------------------------------------
+# Cells
+# -----------------------------------------------------------------------------
+
+# Each bench/*_sizing.tcl calls this with its cell's deck and bounds.
+proc sizing::cell {name spec} {
+    variable cells
+    if {[dict exists $cells $name]} {
+        error "sizing: $name is named by two sizing benches"
+    }
+    foreach key {deck table swept names fixed figures rule rule_corners rule_text full
+                 full_text sweep_columns corner_columns devices layout words} {
+        if {![dict exists $spec $key]} {
+            error "sizing: $name has no '$key'"
+        }
+    }
+    set swept [dict get $spec swept]
+    if {[llength $swept] != 1} {
+        error "sizing: $name sweeps '$swept', not one parameter"
+    }
+    foreach parameter [concat $swept [dict keys [dict get $spec fixed]]] {
+        if {![dict exists $spec names $parameter]} {
+            error "sizing: $name gives no name to $parameter"
+        }
+    }
+    dict set cells $name $spec
+}
+
+proc sizing::load_cells {} {
+    variable root
+    variable cells
+    set cells [dict create]
+    foreach path [lsort [glob -nocomplain -directory [file join $root bench] *_sizing.tcl]] {
+        source $path
+    }
+    if {![dict size $cells]} {
+        error "sizing: no bench/*_sizing.tcl names a cell"
+    }
+    return [dict keys $cells]
+}
+
+proc sizing::spec {name key} {
+    variable cells
+    if {![dict exists $cells $name]} {
+        error "sizing: no sizing bench names $name"
+    }
+    return [dict get $cells $name $key]
+}
+
+# -----------------------------------------------------------------------------
+# Widths
+# -----------------------------------------------------------------------------
+
+proc sizing::snap {width} {
+    variable grid
+    return [format %.3f [expr {round($width / $grid) * $grid}]]
+}
+
+proc sizing::step_width {index} {
+    variable start
+    variable step
+    return [snap [expr {$start + $index * $step}]]
+}
+
+proc sizing::widths {} {
+    variable step_count
+    set widths {}
+    for {set index 0} {$index <= $step_count} {incr index} {
+        lappend widths [step_width $index]
+    }
+    return $widths
+}
+
+# -----------------------------------------------------------------------------
+# Rules
+# -----------------------------------------------------------------------------
+
+# A bound is a Tcl expression over the figures of one point.
+proc sizing::holds {expression row} {
+    dict with row {}
+    if {[catch {expr $expression} result]} {
+        error "sizing: bound '$expression' cannot be read: $result"
+    }
+    return [expr {$result ? 1 : 0}]
+}
+
+# Gives the index of the least width that meets the rule at every rule corner,
+# whatever the order of the widths.
+proc sizing::choose {name sweeps} {
+    set rule    [spec $name rule]
+    set corners [spec $name rule_corners]
+    set chosen ""
+    foreach corner $corners {
+        if {![dict exists $sweeps $corner]} {
+            error "sizing: $name has no sweep at $corner"
+        }
+    }
+    set points [dict get $sweeps [lindex $corners 0]]
+    if {![llength $points]} {
+        error "sizing: $name: no width was tried"
+    }
+    for {set index 0} {$index < [llength $points]} {incr index} {
+        set width [lindex $points $index 0]
+        set meets 1
+        foreach corner $corners {
+            set pair [lindex [dict get $sweeps $corner] $index]
+            if {[lindex $pair 0] != $width} {
+                error "sizing: $name: the sweeps at [lindex $corners 0] and $corner differ in width"
+            }
+            set meets [expr {$meets && [holds $rule [lindex $pair 1]]}]
+        }
+        if {$meets && ($chosen eq "" || $width < [lindex $points $chosen 0])} {
+            set chosen $index
+        }
+    }
+    if {$chosen eq ""} {
+        set widths [lsort -real [lmap pair $points {lindex $pair 0}]]
+        error "sizing: $name: no [label $name [spec $name swept]] from [lindex $widths 0] to\
+               [lindex $widths end] um meets the rule that [spec $name rule_text]\
+               at [join $corners {, }]"
+    }
+    return $chosen
+}
+
+proc sizing::failing_corners {name rows} {
+    set failing {}
+    dict for {corner row} $rows {
+        if {![holds [spec $name full] $row]} {
+            lappend failing $corner
+        }
+    }
+    return $failing
+}
+
+# -----------------------------------------------------------------------------
+# Deck and output
+# -----------------------------------------------------------------------------
+
+# Patterns use [ \t] because \s would also match the newline.
+proc sizing::replace_line {text pattern line what} {
+    set line  [string map {\\ \\\\ & \\&} $line]
+    set count [regsub -all -line $pattern $text $line text]
+    if {$count != 1} {
+        error "sizing: deck has $count $what lines, not one"
+    }
+    return $text
+}
+
+# The deck sweeps its own parameter over the list of its foreach line.
+proc sizing::fill_deck {text library corner fixed widths} {
+    set text [replace_line $text {^\.lib[ \t]+[^ \t\n]+[ \t]+[^ \t\n]+[ \t]*$} ".lib \"$library\" $corner" .lib]
+    dict for {parameter value} $fixed {
+        set text [replace_line $text "^\\.param\[ \\t\]+$parameter\[ \\t\]*=.*\$" \
+            ".param $parameter = $value" $parameter]
+    }
+    return [replace_line $text {^[ \t]*foreach[ \t]+width([ \t].*)?$} "foreach width $widths" "foreach width"]
+}
+
+# Gives a list of {width figures} pairs, one a swept width, in the order run.
+proc sizing::parse_sweep {text names widths} {
+    foreach line [split $text \n] {
+        if {[regexp {^\s*meas.*failed!?\s*$} $line]} {
+            error "sizing: the output never switched, '[string trim $line]'"
+        }
+    }
+    if {[catch {ngspice::figures $text [concat width $names]} figures]} {
+        error "sizing: $figures"
+    }
+    set printed [dict get $figures width]
+    if {[llength $printed] != [llength $widths]} {
+        error "sizing: [llength $printed] of [llength $widths] widths ran"
+    }
+    foreach name $names {
+        set count [llength [dict get $figures $name]]
+        if {$count != [llength $widths]} {
+            error "sizing: $name printed $count times for [llength $widths] widths"
+        }
+    }
+    set points {}
+    for {set index 0} {$index < [llength $widths]} {incr index} {
+        set width [lindex $widths $index]
+        if {abs([lindex $printed $index] - $width) > 1e-9} {
+            error "sizing: width $width ran as [lindex $printed $index]"
+        }
+        set row [dict create]
+        foreach name $names {
+            dict set row $name [expr {double([lindex [dict get $figures $name] $index])}]
+        }
+        lappend points [list $width $row]
+    }
+    return $points
+}
+
+proc sizing::read_file {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc sizing::library {} {
+    if {[catch {ngspice::model_library} path]} {
+        error "sizing: $path"
+    }
+    return $path
+}
+
+proc sizing::ngspice_version {} {
+    if {[catch {exec ngspice -v} output] && ![regexp {ngspice-\S+} $output]} {
+        error "sizing: ngspice -v failed: $output"
+    }
+    if {![regexp {ngspice-(\S+)} $output -> version]} {
+        error "sizing: ngspice -v printed no version"
+    }
+    return $version
+}
+
+# -----------------------------------------------------------------------------
+# Runs
+# -----------------------------------------------------------------------------
+
+# One ngspice process a cell and corner sweeps every width, so that the models
+# are read once per corner. Gives a dict of cell to corner to sweep.
+proc sizing::run {names widths limit} {
+    variable root
+    variable folder
+    variable corners
+    set library [library]
+    set jobs {}
+    foreach name $names {
+        set deck     [spec $name deck]
+        set template [read_file [file join $root $deck]]
+        foreach corner $corners {
+            set text [fill_deck $template $library $corner [spec $name fixed] $widths]
+            set path [ngspice::prepare_run [file join $root $folder $name $corner] \
+                [file tail $deck] $text]
+            lappend jobs [list $name $corner $path]
+        }
+    }
+    if {[catch {ngspice::run_decks [lmap job $jobs {lindex $job 2}] $limit} outputs]} {
+        error "sizing: $outputs"
+    }
+    set sweeps [dict create]
+    set problems {}
+    foreach job $jobs {
+        lassign $job name corner path
+        if {[catch {parse_sweep [dict get $outputs $path] [spec $name figures] $widths} points]} {
+            lappend problems "$name at $corner ([spec $name deck]): $points"
+        } else {
+            dict set sweeps $name $corner $points
+        }
+    }
+    if {[llength $problems]} {
+        error [join $problems \n]
+    }
+    return $sweeps
+}
+
+# -----------------------------------------------------------------------------
+# Table
+# -----------------------------------------------------------------------------
+
+proc sizing::yes_no {flag} {
+    return [expr {$flag ? "yes" : "no"}]
+}
+
+# A column is a heading, a Tcl expression over the figures and a format.
+proc sizing::cell_value {column row} {
+    lassign $column heading expression form
+    dict with row {}
+    if {[catch {format $form [expr $expression]} text]} {
+        error "sizing: column '$heading' cannot be formed: $text"
+    }
+    return $text
+}
+
+proc sizing::label {name parameter} {
+    return [dict get [spec $name names] $parameter]
+}
+
+# Paragraphs reflowed to 84 columns
+proc sizing::reflow {text} {
+    set lines {}
+    foreach paragraph [regexp -all -inline {(?:[^\n]+\n?)+} [string trim $text]] {
+        set line ""
+        foreach word [regexp -all -inline {\S+} $paragraph] {
+            if {$line ne "" && [string length "$line $word"] > 84} {
+                lappend lines $line
+                set line $word
+            } else {
+                set line [string trim "$line $word"]
+            }
+        }
+        lappend lines $line ""
+    }
+    return [lrange $lines 0 end-1]
+}
+
+proc sizing::format_table {name version sweeps chosen} {
+    variable corners
+    variable start
+    variable step
+    variable step_count
+    set parameter [spec $name swept]
+    set heading   "[label $name $parameter] (um)"
+    set rule_corner [lindex [spec $name rule_corners] 0]
+    set points  [dict get $sweeps $rule_corner]
+    set width   [lindex $points $chosen 0]
+    set vdd_mv  [dict get [lindex $points 0 1] vdd_mv]
+    set vdd     [format %.2f [expr {$vdd_mv / 1000.0}]]
+    set fixed   [spec $name fixed]
+    set title   "$name Sizing"
+    set words   [string map [list @VDD@ $vdd @START@ [snap $start] \
+        @STEP@ [format %.3f $step] @COUNT@ $step_count] [spec $name words]]
+
+    set lines {}
+    lappend lines \
+        ".. =============================================================================" \
+        ".. sizing.rst  $name sizing table, generated by bench/sizing.tcl" \
+        ".. =============================================================================" \
+        "" $title [string repeat = [string length $title]] "" \
+        "1. Rule" "-------" "" \
+        {*}[reflow "$words\n\nThe bench is [literal [spec $name deck]], run by\
+            [literal {tclsh bench/sizing.tcl}] with ngspice-$version and the combined models\
+            at $vdd V and 25 C. One ngspice process at each corner sweeps\
+            [label $name $parameter] from [snap $start] um in $step_count steps of\
+            [format %.3f $step] um, and the least width that [spec $name rule_text] at\
+            [join [spec $name rule_corners] {, }] is chosen."] \
+        "" \
+        "2. Width Sweep" "--------------" "" \
+        {*}[reflow "Each width up to the chosen one is listed below, at\
+            $rule_corner[fixed_words $name $fixed]."] ""
+    set rows {}
+    for {set index 0} {$index <= $chosen} {incr index} {
+        lassign [lindex $points $index] step_width row
+        set entries [list $index $step_width]
+        foreach column [spec $name sweep_columns] {
+            lappend entries [cell_value $column $row]
+        }
+        set meets 1
+        foreach corner [spec $name rule_corners] {
+            set meets [expr {$meets && [holds [spec $name rule] [lindex [dict get $sweeps $corner] $index 1]]}]
+        }
+        lappend entries [yes_no $meets]
+        lappend rows $entries
+    }
+    lappend lines {*}[rst::table [concat Step [list $heading] \
+        [lmap column [spec $name sweep_columns] {lindex $column 0}] Meets] $rows]
+
+    lappend lines "" "3. Corners" "----------" "" \
+        {*}[reflow "The chosen width, [label $name $parameter] = $width um[fixed_words $name $fixed],\
+            gives these figures at the five process corners. [spec $name full_text]"] "" \
+        ".. corners-table" ""
+    set rows {}
+    foreach corner $corners {
+        set row [lindex [dict get $sweeps $corner] $chosen 1]
+        set entries [list $corner $width]
+        foreach column [spec $name corner_columns] {
+            lappend entries [cell_value $column $row]
+        }
+        lappend entries [yes_no [holds [spec $name full] $row]]
+        lappend rows $entries
+    }
+    set headings [concat Corner [list $heading] \
+        [lmap column [spec $name corner_columns] {lindex $column 0}] [list "Full levels"]]
+    lappend lines {*}[rst::table $headings $rows]
+    return "[join $lines \n]\n"
+}
+
+proc sizing::literal {text} {
+    return "``$text``"
+}
+
+proc sizing::fixed_words {name fixed} {
+    if {![dict size $fixed]} { return "" }
+    set parts {}
+    dict for {key value} $fixed { lappend parts "[label $name $key] = $value um" }
+    if {[llength $parts] > 1} {
+        set parts [list [join [lrange $parts 0 end-1] {, }] [lindex $parts end]]
+    }
+    return ", with [join $parts { and }]"
+}
+
+# Reads the corner rows back from a written table, after its corners-table
+# mark: the swept width and the verdict on full levels.
+proc sizing::read_table {name text} {
+    variable corners
+    set mark [string first "\n.. corners-table\n" $text]
+    if {$mark < 0} {
+        error "sizing: table of $name has no corners-table mark"
+    }
+    set rows [dict create]
+    foreach line [split [string range $text $mark end] \n] {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[lindex $fields 0] ni $corners} { continue }
+        set corner [lindex $fields 0]
+        if {[dict exists $rows $corner]} {
+            error "sizing: table of $name has two $corner rows"
+        }
+        set width [lindex $fields 1]
+        if {![string is double -strict $width]} {
+            error "sizing: table of $name has width '$width' at $corner"
+        }
+        dict set rows $corner [dict create width $width full [lindex $fields end]]
+    }
+    foreach corner $corners {
+        if {![dict exists $rows $corner]} {
+            error "sizing: table of $name has no $corner row"
+        }
+    }
+    return $rows
+}
+
+# -----------------------------------------------------------------------------
+# Bench
+# -----------------------------------------------------------------------------
+
+proc sizing::main {args} {
+    variable root
+    variable corners
+    set started [clock milliseconds]
+    cd $root
+    set all [load_cells]
+    set names [expr {[llength $args] ? $args : $all}]
+    set cores   [exec nproc]
+    set version [ngspice_version]
+    set widths  [widths]
+    set sweeps  [run $names $widths $cores]
+
+    set problems {}
+    foreach name $names {
+        set chosen [choose $name [dict get $sweeps $name]]
+        set table  [spec $name table]
+        set channel [open $table w]
+        puts -nonewline $channel [format_table $name $version [dict get $sweeps $name] $chosen]
+        close $channel
+        set rows [dict create]
+        foreach corner $corners {
+            dict set rows $corner [lindex [dict get $sweeps $name $corner] $chosen 1]
+        }
+        puts [format "%-12s %s %s um, table %s" $name [label $name [spec $name swept]] \
+            [lindex [dict get $sweeps $name tt] $chosen 0] $table]
+        set failing [failing_corners $name $rows]
+        if {[llength $failing]} {
+            lappend problems "sizing: $name has no full levels at [join $failing {, }]"
+        }
+    }
+    set seconds [format %.1f [expr {([clock milliseconds] - $started) / 1000.0}]]
+    puts "sizing: [llength $names] cells, $ngspice::runs ngspice runs, $seconds s wall, nproc $cores"
+    if {[llength $problems]} {
+        error [join $problems \n]
+    }
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {sizing::main {*}$argv} message]} {
+        puts stderr $message
+        exit 1
+    }
+}

@@ -1,0 +1,289 @@
+# =============================================================================
+# levels.test  Levels benches of dsm_xnor2_2 and dsm_and2_2 on ideal cells
+# =============================================================================
+
+package require tcltest
+namespace import ::tcltest::*
+tcltest::configure {*}$argv
+
+set root   [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root bench corners.tcl]
+set cases  [file join $root tests cases]
+set runs   [file join $root build tests levels]
+set limits [file join $root signoff dsm.limits.toml]
+
+# Full levels at 0.5 V, by vector A then B
+set xnor_full {level_11 0.5 level_10 0.0 level_00 0.5 level_01 0.0}
+set and_full  {level_11 0.5 level_10 0.0 level_00 0.0 level_01 0.0}
+
+# The bench's own body under a header of ours: the supply, the levels of the
+# stand-in cell and the two stand-in netlists, with no models.
+proc deck {bench levels {vdd 0.5} {body {}}} {
+    global cases
+    if {![llength $body]} {
+        set body [corners::body $bench]
+    }
+    set cell  [lindex [split $bench _] 0]
+    set lines [list "* $bench on ideal stand-ins" ".param vdd=$vdd"]
+    dict for {name value} $levels {
+        lappend lines ".param $name=$value"
+    }
+    lappend lines ".include \"[file join $cases levels_inv2.sp]\"" \
+                  ".include \"[file join $cases levels_$cell.sp]\""
+    return [join [concat $lines $body] \n]
+}
+
+# Output of one run, in its own folder under build/tests/levels
+proc run_output {name text} {
+    set path [ngspice::prepare_run [file join $::runs $name] run.sp $text]
+    return [dict get [ngspice::run_decks [list $path] 1] $path]
+}
+
+# swing_pct of one run, which the bench prints once
+proc swing_value {name bench levels {vdd 0.5}} {
+    set output [run_output $name [deck $bench $levels $vdd]]
+    set values [dict get [corners::figures $output swing_pct] swing_pct]
+    if {[llength $values] != 1} {
+        error "$bench printed swing_pct [llength $values] times"
+    }
+    return [lindex $values 0]
+}
+
+proc swing {name bench levels {vdd 0.5}} {
+    return [format %.2f [swing_value $name $bench $levels $vdd]]
+}
+
+# Figure and verdict of the locked five-corner row of the bench
+proc verdict {name bench levels} {
+    set rows [corners::spec_rows $::limits $bench]
+    if {[llength $rows] != 1} {
+        error "$bench has [llength $rows] five-corner rows, not one"
+    }
+    set value [swing_value $name $bench $levels]
+    return [list [format %.2f $value] [corners::judge [lindex $rows 0] $value]]
+}
+
+# Each subcircuit instance of the bench body as its nodes and subcircuit
+proc instances {bench} {
+    set found {}
+    foreach line [corners::body $bench] {
+        if {[regexp {^X} $line]} {
+            lappend found [lrange [regexp -all -inline {\S+} $line] 1 end]
+        }
+    }
+    return $found
+}
+
+# Cell under test, its inputs driven by dsm_inv_2, its loads and whether every
+# instance sits on vpwr and ground
+proc topology {bench} {
+    set driven {}
+    set loads  0
+    set rails  1
+    set cell   ""
+    foreach nodes [instances $bench] {
+        set subckt [lindex $nodes end]
+        if {[lrange $nodes end-4 end-1] ne {vpwr 0 vpwr 0}} { set rails 0 }
+        if {$subckt eq "dsm_inv_2"} {
+            lassign $nodes in out
+            if {$in eq "y"} { incr loads } else { lappend driven $out }
+        } else {
+            set cell [list $subckt [lrange $nodes 0 2]]
+        }
+    }
+    return [list {*}$cell [lsort $driven] $loads $rails]
+}
+
+# -----------------------------------------------------------------------------
+# Bench decks
+# -----------------------------------------------------------------------------
+
+test levels-1.1 {the XNOR bench drives A and B from dsm_inv_2 and loads Y with four} -body {
+    topology xnor2_levels
+} -result {dsm_xnor2_2 {a b y} {a b} 4 1}
+
+test levels-1.2 {the AND bench drives A and B from dsm_inv_2 and loads Y with four} -body {
+    topology and2_levels
+} -result {dsm_and2_2 {a b y} {a b} 4 1}
+
+test levels-1.3 {the bodies leave models, netlists, supply and temperature to the header} -body {
+    lmap bench {xnor2_levels and2_levels} {
+        llength [lsearch -all -regexp [corners::body $bench] {^\.(lib|include|inc|param|temp)\M}]
+    }
+} -result {0 0}
+
+test levels-1.4 {each bench has one five-corner row, a swing of at least 90 %} -body {
+    lmap bench {xnor2_levels and2_levels} {
+        lmap row [corners::spec_rows $limits $bench] {
+            list [dict get $row name] [dict get $row figure] [dict get $row min]
+        }
+    }
+} -result {{{xnor2_swing swing_pct 90}} {{and2_swing swing_pct 90}}}
+
+# -----------------------------------------------------------------------------
+# XNOR vectors
+# -----------------------------------------------------------------------------
+
+# The bench applies A = 1 and B = 1 first and A = 0 and B = 1 last.
+test levels-2.1 {XNOR, a weak high at the first vector is reported} -body {
+    swing xnor2_first xnor2_levels [dict merge $xnor_full {level_11 0.46}]
+} -result 92.00
+
+test levels-2.2 {XNOR, a weak low at the last vector is reported} -body {
+    swing xnor2_last xnor2_levels [dict merge $xnor_full {level_01 0.04}]
+} -result 92.00
+
+test levels-2.3 {XNOR, a weak level at either middle vector is reported} -body {
+    list [swing xnor2_second xnor2_levels [dict merge $xnor_full {level_10 0.04}]] \
+         [swing xnor2_third  xnor2_levels [dict merge $xnor_full {level_00 0.46}]]
+} -result {92.00 92.00}
+
+test levels-2.4 {XNOR, the least swing wins with the weaker vector first} -body {
+    swing xnor2_weaker_first xnor2_levels [dict merge $xnor_full {level_11 0.455 level_01 0.04}]
+} -result 91.00
+
+test levels-2.5 {XNOR, the least swing wins with the weaker vector last} -body {
+    swing xnor2_weaker_last xnor2_levels [dict merge $xnor_full {level_11 0.46 level_01 0.045}]
+} -result 91.00
+
+test levels-2.6 {XNOR, full levels give 100 %} -body {
+    swing xnor2_full xnor2_levels $xnor_full
+} -result 100.00
+
+test levels-2.7 {an XOR in place of the XNOR gives no swing} -body {
+    swing xnor2_as_xor xnor2_levels {level_11 0.0 level_10 0.5 level_00 0.0 level_01 0.5}
+} -result 0.00
+
+# -----------------------------------------------------------------------------
+# AND vectors
+# -----------------------------------------------------------------------------
+
+test levels-3.1 {AND, a weak high at the first vector is reported} -body {
+    swing and2_first and2_levels [dict merge $and_full {level_11 0.46}]
+} -result 92.00
+
+test levels-3.2 {AND, a weak low at the last vector is reported} -body {
+    swing and2_last and2_levels [dict merge $and_full {level_01 0.04}]
+} -result 92.00
+
+test levels-3.3 {AND, a weak low at either middle vector is reported} -body {
+    list [swing and2_second and2_levels [dict merge $and_full {level_10 0.04}]] \
+         [swing and2_third  and2_levels [dict merge $and_full {level_00 0.04}]]
+} -result {92.00 92.00}
+
+test levels-3.4 {AND, the least swing wins with the weaker vector first} -body {
+    swing and2_weaker_first and2_levels [dict merge $and_full {level_11 0.455 level_01 0.04}]
+} -result 91.00
+
+test levels-3.5 {AND, the least swing wins with the weaker vector last} -body {
+    swing and2_weaker_last and2_levels [dict merge $and_full {level_11 0.46 level_01 0.045}]
+} -result 91.00
+
+# Section 8 of the architecture: without p3 and p4 the high level stalls at
+# 58 % of VDD at ss.
+test levels-3.6 {an AND whose high stalls at 58 % misses and2_swing} -body {
+    verdict and2_no_pullup and2_levels [dict merge $and_full {level_11 0.29}]
+} -result {58.00 miss}
+
+# -----------------------------------------------------------------------------
+# Limits
+# -----------------------------------------------------------------------------
+
+# 90 % of 0.5 V is 0.450 V high and 0.050 V low.
+test levels-4.1 {XNOR, a high 1 mV under the limit misses xnor2_swing} -body {
+    verdict xnor2_high_under xnor2_levels [dict merge $xnor_full {level_00 0.449}]
+} -result {89.80 miss}
+
+test levels-4.2 {XNOR, a high 1 mV over the limit meets xnor2_swing} -body {
+    verdict xnor2_high_over xnor2_levels [dict merge $xnor_full {level_00 0.451}]
+} -result {90.20 met}
+
+test levels-4.3 {XNOR, a low 1 mV over the limit misses xnor2_swing} -body {
+    verdict xnor2_low_over xnor2_levels [dict merge $xnor_full {level_10 0.051}]
+} -result {89.80 miss}
+
+test levels-4.4 {XNOR, a low 1 mV under the limit meets xnor2_swing} -body {
+    verdict xnor2_low_under xnor2_levels [dict merge $xnor_full {level_10 0.049}]
+} -result {90.20 met}
+
+test levels-4.5 {AND, a high 1 mV under the limit misses and2_swing} -body {
+    verdict and2_high_under and2_levels [dict merge $and_full {level_11 0.449}]
+} -result {89.80 miss}
+
+test levels-4.6 {AND, a high 1 mV over the limit meets and2_swing} -body {
+    verdict and2_high_over and2_levels [dict merge $and_full {level_11 0.451}]
+} -result {90.20 met}
+
+test levels-4.7 {AND, a low 1 mV over the limit misses and2_swing} -body {
+    verdict and2_low_over and2_levels [dict merge $and_full {level_00 0.051}]
+} -result {89.80 miss}
+
+test levels-4.8 {AND, a low 1 mV under the limit meets and2_swing} -body {
+    verdict and2_low_under and2_levels [dict merge $and_full {level_00 0.049}]
+} -result {90.20 met}
+
+# -----------------------------------------------------------------------------
+# Supply
+# -----------------------------------------------------------------------------
+
+# The 0.45 V rows run the same bodies, so the swing is taken against VPWR.
+test levels-5.1 {levels are taken against the supply of the header, 0.45 V} -body {
+    list [swing xnor2_045 xnor2_levels {level_11 0.45 level_10 0.0 level_00 0.4041 level_01 0.0} 0.45] \
+         [swing and2_045  and2_levels  {level_11 0.4041 level_10 0.0 level_00 0.0 level_01 0.0} 0.45]
+} -result {89.80 89.80}
+
+# -----------------------------------------------------------------------------
+# Output
+# -----------------------------------------------------------------------------
+
+set output [run_output xnor2_output [deck xnor2_levels $xnor_full]]
+
+test levels-6.1 {the output of a full run is read} -body {
+    corners::figures $output swing_pct
+} -result {swing_pct 1.000000e+02}
+
+test levels-6.2 {an output without its figure fails} -body {
+    corners::figures [regsub -all -line {^swing_pct = .*$} $output {}] swing_pct
+} -returnCodes error -result {corners: ngspice printed no swing_pct}
+
+test levels-6.3 {a garbled figure fails} -body {
+    corners::figures [regsub -line {^swing_pct = .*$} $output {swing_pct = 9o.00000e+01}] swing_pct
+} -returnCodes error -result {corners: garbled line 'swing_pct = 9o.00000e+01'}
+
+test levels-6.4 {a figure of nan fails} -body {
+    corners::figures [regsub -line {^swing_pct = .*$} $output {swing_pct = nan}] swing_pct
+} -returnCodes error -result {corners: garbled line 'swing_pct = nan'}
+
+test levels-6.5 {a dead supply fails the run on the ngspice error} -body {
+    swing xnor2_dead xnor2_levels $xnor_full 0
+} -returnCodes error -match glob -result {corners: ngspice reported 'Error: *'}
+
+test levels-6.6 {a run without the stand-in netlists fails} -body {
+    set text [join [concat [list "* xnor2_levels with no cell" ".param vdd=0.5"] \
+        [corners::body xnor2_levels]] \n]
+    run_output xnor2_no_cell $text
+} -returnCodes error -match glob -result {*xnor2_no_cell*ngspice failed*}
+
+# ngspice reports a missing vector in an if as a warning, not as an error, and
+# goes on without the branch.
+test levels-6.7 {a run that warns of a missing vector fails} -body {
+    set body [lmap line [corners::body xnor2_levels] {string map {{if share} {if shares}} $line}]
+    set text [deck xnor2_levels [dict merge $xnor_full {level_01 0.04}] 0.5 $body]
+    corners::figures [run_output xnor2_missing_vector $text] swing_pct
+} -returnCodes error -match glob -result {corners: *}
+
+# -----------------------------------------------------------------------------
+# Run folders
+# -----------------------------------------------------------------------------
+
+test levels-7.1 {a run has its own folder under build/tests with one ngspice thread} -body {
+    swing xnor2_folder xnor2_levels $xnor_full
+    set folder  [file join $runs xnor2_folder]
+    set channel [open [file join $folder .spiceinit]]
+    set init    [string trim [read $channel]]
+    close $channel
+    list [string equal [file join $root build tests] [file dirname [file dirname $folder]]] \
+         [lsort [glob -tails -directory $folder *]] $init
+} -result {1 {run.out run.sp} {set num_threads=1}}
+
+cleanupTests

@@ -6,21 +6,23 @@ Magic Tcl procedure on a 5.44 um row of `dsm_site`, has a hand-written CDL schem
 and its LEF is written by Magic from the layout. Logic uses the lvt nfet and the
 standard pfet of the kit at L = 0.15 um and at least 0.42 um wide.
 
-This release holds the row template and three cells, with Liberty at two corners
+This release holds the row template and five cells, with Liberty at two corners
 and a Verilog model of each cell from the project's own characteriser.
 
-| Cell        | Function               | Size (sites) |
-|-------------|------------------------|-------------:|
-| `dsm_inv_2` | Y = !A, drive 2        | 3            |
-| `dsm_tap_1` | well ties, end cap     | 2            |
-| `dsm_tie_1` | HI = 1, LO = 0         | 4            |
+| Cell          | Function                        | Size (sites) |
+|---------------|---------------------------------|-------------:|
+| `dsm_inv_2`   | Y = !A, drive 2                 | 3            |
+| `dsm_xnor2_2` | Y = !(A ^ B), pass transistors  | 7            |
+| `dsm_and2_2`  | Y = A & B, pass transistors     | 9            |
+| `dsm_tap_1`   | well ties, end cap              | 2            |
+| `dsm_tie_1`   | HI = 1, LO = 0                  | 4            |
 
 ## Set-up
 
 On a fresh machine, from the repository root:
 
     make all      # layouts, extracted netlists, LEF, Liberty and Verilog under build/
-    make check    # tcltest suites, the five-corner bench runs, then signoff run signoff/dsm.toml
+    make check    # tcltest suites, five-corner bench runs, sizing, then signoff run signoff/dsm.toml
 
 `make check` ends with the last line of `signoff`. Only `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`, the list of
@@ -52,7 +54,7 @@ is replaced by another.
 | `cells/NAME/`            | layout Tcl, CDL, committed LEF and Verilog, datasheet |
 | `char/`                  | characteriser, Liberty and Verilog writers            |
 | `lib/`                   | committed Liberty of each corner                      |
-| `bench/`                 | SPICE benches and their Tcl drivers                   |
+| `bench/`                 | SPICE benches, the sizing driver and the corner runner|
 | `signoff/`               | `dsm.toml`, the locked `dsm.limits.toml`, `pending`   |
 | `tests/`                 | tcltest suites, `cases/`, `fixtures/`, `faults/`      |
 | `doc/`                   | library datasheet and the design review table         |
