@@ -256,22 +256,26 @@ check ``arcs`` confirms.
 -----------
 
 The library must be rebuilt and checked within 60 minutes on a machine of 2 cores.
-The run below is ``taskset -c 0,1 bash .ci/run`` on a clean clone with an empty
-HOME, on 20 December 2026, with ``nproc`` giving 2. Each figure is the wall time
-that the stage printed.
+The run below is ``taskset -c 0,1 bash .ci/run`` on a clean clone of commit
+6e62987 with an empty HOME, on 20 December 2026, with ``nproc`` giving 2. Each
+figure is the wall time that the stage printed.
 
 ==================================  ==========
 Stage                               Wall (s)
 ==================================  ==========
 Packages and tools                  5
-``make all``                        51
-of which characterisation (lib)     43
-``make test``, tcltest suites       49
-``make corners``                    25
-``make sizing``                     126
-``make signoff``                    17
-Whole run                           273
+``make all``                        247
+of which characterisation (lib)     237
+``make test``, tcltest suites       50
+``make corners``                    50
+``make sizing``                     69
+``make signoff``                    27
+Whole run                           448
 ==================================  ==========
 
-The characteriser made 8 ngspice runs: a reference chain, two pin decks and one
-arc deck at each corner.
+The characteriser made 38 ngspice runs: a reference chain and four pin decks at
+each corner, and two rounds of arc decks for the raise of section 4.2. Every arc
+deck of dsm_xnor2_2 ran twice in each round, because its output had not settled
+within the first window, which is set by the inverter's reference delay. The
+sizing driver made 15 runs, one for each cell and corner, where the inverter-only
+bench before it made 19 runs for one cell in 126 s.
