@@ -2,7 +2,7 @@
 # Makefile  Build and check of the dsm library
 # =============================================================================
 
-CELLS    := dsm_inv_2 dsm_tap_1 dsm_tie_1 dsm_xnor2_2 dsm_and2_2
+CELLS    := dsm_inv_2 dsm_tap_1 dsm_tie_1 dsm_xnor2_2 dsm_and2_2 dsm_fill_1
 BUILD    := build
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC    := magic -dnull -noconsole -rcfile $(MAGICRC)
@@ -18,7 +18,7 @@ EXTRACTED := $(CELLS:%=$(BUILD)/extracted/%.spice)
 LIBERTY   := $(CORNERS:%=$(BUILD)/lib/dsm_%.lib)
 VERILOG   := $(CELLS:%=$(BUILD)/verilog/%.v)
 
-.PHONY: all cells extract lib views check test corners sizing signoff clean
+.PHONY: all cells extract lib views check test corners sizing booth signoff clean
 
 all: cells extract lib views
 
@@ -85,6 +85,13 @@ sizing:
 	@start=$$(date +%s); tclsh bench/sizing.tcl \
 	    && git diff --exit-code -- 'cells/*/sizing.rst'; status=$$?; $(STAMP); exit $$status
 
+# The netlist is generated; a netlist that moves must be committed. Every
+# operand pair then runs in Icarus against the model.
+booth:
+	@start=$$(date +%s); tclsh block/booth/netlist.tcl \
+	    && git diff --exit-code -- block/booth/booth.v \
+	    && tclsh block/booth/check.tcl; status=$$?; $(STAMP); exit $$status
+
 signoff: cells
 	@start=$$(date +%s); signoff run signoff/dsm.toml; status=$$?; $(STAMP); exit $$status
 
@@ -94,6 +101,7 @@ check: extract
 	$(MAKE) --no-print-directory test    || status=1; \
 	$(MAKE) --no-print-directory corners || status=1; \
 	$(MAKE) --no-print-directory sizing  || status=1; \
+	$(MAKE) --no-print-directory booth   || status=1; \
 	$(MAKE) --no-print-directory signoff || status=1; \
 	exit $$status
 

@@ -12,6 +12,7 @@ namespace eval char {
         dsm_tie_1   {inputs {}    outputs {HI "1" LO "0"}}
         dsm_xnor2_2 {inputs {A B} outputs {Y "!(A^B)"}}
         dsm_and2_2  {inputs {A B} outputs {Y "A&B"}}
+        dsm_fill_1  {inputs {}    outputs {}}
     }
 
     # The heaviest net of the MAC, from the architecture, section 7, and finding

@@ -12,6 +12,7 @@ namespace eval char {
         dsm_tie_1   "tie high and low"
         dsm_xnor2_2 "pass-transistor XNOR"
         dsm_and2_2  "pass-transistor AND"
+        dsm_fill_1  "filler, no logic"
     }
 }
 

@@ -138,8 +138,10 @@ The review's findings are listed below.
      - low
      - ``dsm_fill_1`` is drawn before the central cells route, as the one cell
        that comes ahead of its step.
-     - The signoff checks ``drc``, ``abutment`` and ``routed`` on the filler and
-       the routed block, in step 4.
+     - ``dsm_fill_1`` is drawn, and the signoff checks ``drc`` and ``abutment``
+       (every pair of the six cells in every flip) pass on it in every CI run.
+       The check ``routed`` on the routed block comes with the second part of
+       step 4.
 
 3. Hazards
 ==========
@@ -175,7 +177,12 @@ The hazards found by simulation before the review are listed below.
    * - H3
      - MD = 127 with 2MD gives 254, which does not fit 8 signed bits.
      - Partial products are 9 bits wide.
-     - The extremes among the Icarus vectors, in step 7.
+     - ``tests/booth.test`` (booth-2.1 to booth-2.4) holds the model's partial
+       products of MD = 127 and MD = -128 under +2 and -2 (254, -254, -256 and
+       256), and ``make booth`` runs all 65,536 operand pairs of the gate-level
+       Booth selection in Icarus against the model, the directed records of both
+       extremes among them. The MAC's own extremes come with its vectors in
+       step 7.
    * - H4
      - At ss and 0.5 V the cold corner is the slow one.
      - The library datasheet states that the 25 C slow Liberty is not the worst

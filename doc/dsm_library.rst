@@ -10,9 +10,9 @@ dsm Library Datasheet
 
 The dsm library holds SKY130 standard cells for a 0.5 V supply, drawn for the
 critical path of a near-threshold multiply-accumulate block. This release holds
-five cells: the inverter dsm_inv_2, the pass-transistor cells dsm_xnor2_2 and
-dsm_and2_2, the tap dsm_tap_1 and the tie dsm_tie_1. Each cell has the views listed
-below.
+six cells: the inverter dsm_inv_2, the pass-transistor cells dsm_xnor2_2 and
+dsm_and2_2, the tap dsm_tap_1, the tie dsm_tie_1 and the filler dsm_fill_1. Each
+cell has the views listed below.
 
 ============  =====================================  ==============================
 View          Files                                  Made by

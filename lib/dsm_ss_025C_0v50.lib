@@ -586,4 +586,24 @@ library (dsm_ss_025C_0v50) {
     }
   }
 
+  cell (dsm_fill_1) {
+    area : 2.5024;
+    pg_pin (VPWR) {
+      pg_type      : primary_power;
+      voltage_name : VPWR;
+    }
+    pg_pin (VGND) {
+      pg_type      : primary_ground;
+      voltage_name : VGND;
+    }
+    pg_pin (VPB) {
+      pg_type      : nwell;
+      voltage_name : VPB;
+    }
+    pg_pin (VNB) {
+      pg_type      : pwell;
+      voltage_name : VNB;
+    }
+  }
+
 }

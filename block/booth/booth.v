@@ -1,0 +1,304 @@
+// =============================================================================
+// booth.v  Booth selection on dsm cells, by block/booth/netlist.tcl
+// =============================================================================
+
+module booth (
+    input  [7:0] MR,
+    input  [7:0] MD,
+    output [8:0] PP0,
+    output [8:0] PP1,
+    output [8:0] PP2,
+    output [8:0] PP3,
+    output [3:0] A
+);
+
+    wire low;
+    wire g0_an;
+    wire g0_bn;
+    wire g0_b;
+    wire g0_x;
+    wire g0_c;
+    wire g0_single0;
+    wire g0_single1;
+    wire g0_double1;
+    wire g0_pair1;
+    wire g0_single2;
+    wire g0_double2;
+    wire g0_pair2;
+    wire g0_single3;
+    wire g0_double3;
+    wire g0_pair3;
+    wire g0_single4;
+    wire g0_double4;
+    wire g0_pair4;
+    wire g0_single5;
+    wire g0_double5;
+    wire g0_pair5;
+    wire g0_single6;
+    wire g0_double6;
+    wire g0_pair6;
+    wire g0_single7;
+    wire g0_double7;
+    wire g0_pair7;
+    wire g0_double8;
+    wire g0_pair8;
+    wire g1_an;
+    wire g1_bn;
+    wire g1_b;
+    wire g1_x;
+    wire g1_c;
+    wire g1_single0;
+    wire g1_single1;
+    wire g1_double1;
+    wire g1_pair1;
+    wire g1_single2;
+    wire g1_double2;
+    wire g1_pair2;
+    wire g1_single3;
+    wire g1_double3;
+    wire g1_pair3;
+    wire g1_single4;
+    wire g1_double4;
+    wire g1_pair4;
+    wire g1_single5;
+    wire g1_double5;
+    wire g1_pair5;
+    wire g1_single6;
+    wire g1_double6;
+    wire g1_pair6;
+    wire g1_single7;
+    wire g1_double7;
+    wire g1_pair7;
+    wire g1_double8;
+    wire g1_pair8;
+    wire g2_an;
+    wire g2_bn;
+    wire g2_b;
+    wire g2_x;
+    wire g2_c;
+    wire g2_single0;
+    wire g2_single1;
+    wire g2_double1;
+    wire g2_pair1;
+    wire g2_single2;
+    wire g2_double2;
+    wire g2_pair2;
+    wire g2_single3;
+    wire g2_double3;
+    wire g2_pair3;
+    wire g2_single4;
+    wire g2_double4;
+    wire g2_pair4;
+    wire g2_single5;
+    wire g2_double5;
+    wire g2_pair5;
+    wire g2_single6;
+    wire g2_double6;
+    wire g2_pair6;
+    wire g2_single7;
+    wire g2_double7;
+    wire g2_pair7;
+    wire g2_double8;
+    wire g2_pair8;
+    wire g3_an;
+    wire g3_bn;
+    wire g3_b;
+    wire g3_x;
+    wire g3_c;
+    wire g3_single0;
+    wire g3_single1;
+    wire g3_double1;
+    wire g3_pair1;
+    wire g3_single2;
+    wire g3_double2;
+    wire g3_pair2;
+    wire g3_single3;
+    wire g3_double3;
+    wire g3_pair3;
+    wire g3_single4;
+    wire g3_double4;
+    wire g3_pair4;
+    wire g3_single5;
+    wire g3_double5;
+    wire g3_pair5;
+    wire g3_single6;
+    wire g3_double6;
+    wire g3_pair6;
+    wire g3_single7;
+    wire g3_double7;
+    wire g3_pair7;
+    wire g3_double8;
+    wire g3_pair8;
+
+    // MR[-1]
+    dsm_tie_1   tie          (.HI(), .LO(low));
+
+    // group 0, MR[1:-1]
+    dsm_inv_2   g0_sign_n    (.A(MR[1]), .Y(g0_an));
+    dsm_inv_2   g0_sign      (.A(g0_an), .Y(A[0]));
+    dsm_xnor2_2 g0_single_n  (.A(MR[0]), .B(low), .Y(g0_bn));
+    dsm_inv_2   g0_single    (.A(g0_bn), .Y(g0_b));
+    dsm_xnor2_2 g0_differ    (.A(g0_an), .B(MR[0]), .Y(g0_x));
+    dsm_and2_2  g0_double    (.A(g0_x), .B(g0_bn), .Y(g0_c));
+
+    dsm_and2_2  g0_by_md0    (.A(MD[0]), .B(g0_b), .Y(g0_single0));
+    dsm_xnor2_2 g0_bit0      (.A(g0_single0), .B(g0_an), .Y(PP0[0]));
+    dsm_and2_2  g0_by_md1    (.A(MD[1]), .B(g0_b), .Y(g0_single1));
+    dsm_and2_2  g0_cy_md1    (.A(MD[0]), .B(g0_c), .Y(g0_double1));
+    dsm_xnor2_2 g0_mix1      (.A(g0_single1), .B(g0_double1), .Y(g0_pair1));
+    dsm_xnor2_2 g0_bit1      (.A(g0_pair1), .B(A[0]), .Y(PP0[1]));
+    dsm_and2_2  g0_by_md2    (.A(MD[2]), .B(g0_b), .Y(g0_single2));
+    dsm_and2_2  g0_cy_md2    (.A(MD[1]), .B(g0_c), .Y(g0_double2));
+    dsm_xnor2_2 g0_mix2      (.A(g0_single2), .B(g0_double2), .Y(g0_pair2));
+    dsm_xnor2_2 g0_bit2      (.A(g0_pair2), .B(A[0]), .Y(PP0[2]));
+    dsm_and2_2  g0_by_md3    (.A(MD[3]), .B(g0_b), .Y(g0_single3));
+    dsm_and2_2  g0_cy_md3    (.A(MD[2]), .B(g0_c), .Y(g0_double3));
+    dsm_xnor2_2 g0_mix3      (.A(g0_single3), .B(g0_double3), .Y(g0_pair3));
+    dsm_xnor2_2 g0_bit3      (.A(g0_pair3), .B(A[0]), .Y(PP0[3]));
+    dsm_and2_2  g0_by_md4    (.A(MD[4]), .B(g0_b), .Y(g0_single4));
+    dsm_and2_2  g0_cy_md4    (.A(MD[3]), .B(g0_c), .Y(g0_double4));
+    dsm_xnor2_2 g0_mix4      (.A(g0_single4), .B(g0_double4), .Y(g0_pair4));
+    dsm_xnor2_2 g0_bit4      (.A(g0_pair4), .B(A[0]), .Y(PP0[4]));
+    dsm_and2_2  g0_by_md5    (.A(MD[5]), .B(g0_b), .Y(g0_single5));
+    dsm_and2_2  g0_cy_md5    (.A(MD[4]), .B(g0_c), .Y(g0_double5));
+    dsm_xnor2_2 g0_mix5      (.A(g0_single5), .B(g0_double5), .Y(g0_pair5));
+    dsm_xnor2_2 g0_bit5      (.A(g0_pair5), .B(A[0]), .Y(PP0[5]));
+    dsm_and2_2  g0_by_md6    (.A(MD[6]), .B(g0_b), .Y(g0_single6));
+    dsm_and2_2  g0_cy_md6    (.A(MD[5]), .B(g0_c), .Y(g0_double6));
+    dsm_xnor2_2 g0_mix6      (.A(g0_single6), .B(g0_double6), .Y(g0_pair6));
+    dsm_xnor2_2 g0_bit6      (.A(g0_pair6), .B(A[0]), .Y(PP0[6]));
+    dsm_and2_2  g0_by_md7    (.A(MD[7]), .B(g0_b), .Y(g0_single7));
+    dsm_and2_2  g0_cy_md7    (.A(MD[6]), .B(g0_c), .Y(g0_double7));
+    dsm_xnor2_2 g0_mix7      (.A(g0_single7), .B(g0_double7), .Y(g0_pair7));
+    dsm_xnor2_2 g0_bit7      (.A(g0_pair7), .B(A[0]), .Y(PP0[7]));
+    dsm_and2_2  g0_cy_md8    (.A(MD[7]), .B(g0_c), .Y(g0_double8));
+    dsm_xnor2_2 g0_mix8      (.A(g0_single7), .B(g0_double8), .Y(g0_pair8));
+    dsm_xnor2_2 g0_bit8      (.A(g0_pair8), .B(A[0]), .Y(PP0[8]));
+
+    // group 1, MR[3:1]
+    dsm_inv_2   g1_sign_n    (.A(MR[3]), .Y(g1_an));
+    dsm_inv_2   g1_sign      (.A(g1_an), .Y(A[1]));
+    dsm_xnor2_2 g1_single_n  (.A(MR[2]), .B(MR[1]), .Y(g1_bn));
+    dsm_inv_2   g1_single    (.A(g1_bn), .Y(g1_b));
+    dsm_xnor2_2 g1_differ    (.A(g1_an), .B(MR[2]), .Y(g1_x));
+    dsm_and2_2  g1_double    (.A(g1_x), .B(g1_bn), .Y(g1_c));
+
+    dsm_and2_2  g1_by_md0    (.A(MD[0]), .B(g1_b), .Y(g1_single0));
+    dsm_xnor2_2 g1_bit0      (.A(g1_single0), .B(g1_an), .Y(PP1[0]));
+    dsm_and2_2  g1_by_md1    (.A(MD[1]), .B(g1_b), .Y(g1_single1));
+    dsm_and2_2  g1_cy_md1    (.A(MD[0]), .B(g1_c), .Y(g1_double1));
+    dsm_xnor2_2 g1_mix1      (.A(g1_single1), .B(g1_double1), .Y(g1_pair1));
+    dsm_xnor2_2 g1_bit1      (.A(g1_pair1), .B(A[1]), .Y(PP1[1]));
+    dsm_and2_2  g1_by_md2    (.A(MD[2]), .B(g1_b), .Y(g1_single2));
+    dsm_and2_2  g1_cy_md2    (.A(MD[1]), .B(g1_c), .Y(g1_double2));
+    dsm_xnor2_2 g1_mix2      (.A(g1_single2), .B(g1_double2), .Y(g1_pair2));
+    dsm_xnor2_2 g1_bit2      (.A(g1_pair2), .B(A[1]), .Y(PP1[2]));
+    dsm_and2_2  g1_by_md3    (.A(MD[3]), .B(g1_b), .Y(g1_single3));
+    dsm_and2_2  g1_cy_md3    (.A(MD[2]), .B(g1_c), .Y(g1_double3));
+    dsm_xnor2_2 g1_mix3      (.A(g1_single3), .B(g1_double3), .Y(g1_pair3));
+    dsm_xnor2_2 g1_bit3      (.A(g1_pair3), .B(A[1]), .Y(PP1[3]));
+    dsm_and2_2  g1_by_md4    (.A(MD[4]), .B(g1_b), .Y(g1_single4));
+    dsm_and2_2  g1_cy_md4    (.A(MD[3]), .B(g1_c), .Y(g1_double4));
+    dsm_xnor2_2 g1_mix4      (.A(g1_single4), .B(g1_double4), .Y(g1_pair4));
+    dsm_xnor2_2 g1_bit4      (.A(g1_pair4), .B(A[1]), .Y(PP1[4]));
+    dsm_and2_2  g1_by_md5    (.A(MD[5]), .B(g1_b), .Y(g1_single5));
+    dsm_and2_2  g1_cy_md5    (.A(MD[4]), .B(g1_c), .Y(g1_double5));
+    dsm_xnor2_2 g1_mix5      (.A(g1_single5), .B(g1_double5), .Y(g1_pair5));
+    dsm_xnor2_2 g1_bit5      (.A(g1_pair5), .B(A[1]), .Y(PP1[5]));
+    dsm_and2_2  g1_by_md6    (.A(MD[6]), .B(g1_b), .Y(g1_single6));
+    dsm_and2_2  g1_cy_md6    (.A(MD[5]), .B(g1_c), .Y(g1_double6));
+    dsm_xnor2_2 g1_mix6      (.A(g1_single6), .B(g1_double6), .Y(g1_pair6));
+    dsm_xnor2_2 g1_bit6      (.A(g1_pair6), .B(A[1]), .Y(PP1[6]));
+    dsm_and2_2  g1_by_md7    (.A(MD[7]), .B(g1_b), .Y(g1_single7));
+    dsm_and2_2  g1_cy_md7    (.A(MD[6]), .B(g1_c), .Y(g1_double7));
+    dsm_xnor2_2 g1_mix7      (.A(g1_single7), .B(g1_double7), .Y(g1_pair7));
+    dsm_xnor2_2 g1_bit7      (.A(g1_pair7), .B(A[1]), .Y(PP1[7]));
+    dsm_and2_2  g1_cy_md8    (.A(MD[7]), .B(g1_c), .Y(g1_double8));
+    dsm_xnor2_2 g1_mix8      (.A(g1_single7), .B(g1_double8), .Y(g1_pair8));
+    dsm_xnor2_2 g1_bit8      (.A(g1_pair8), .B(A[1]), .Y(PP1[8]));
+
+    // group 2, MR[5:3]
+    dsm_inv_2   g2_sign_n    (.A(MR[5]), .Y(g2_an));
+    dsm_inv_2   g2_sign      (.A(g2_an), .Y(A[2]));
+    dsm_xnor2_2 g2_single_n  (.A(MR[4]), .B(MR[3]), .Y(g2_bn));
+    dsm_inv_2   g2_single    (.A(g2_bn), .Y(g2_b));
+    dsm_xnor2_2 g2_differ    (.A(g2_an), .B(MR[4]), .Y(g2_x));
+    dsm_and2_2  g2_double    (.A(g2_x), .B(g2_bn), .Y(g2_c));
+
+    dsm_and2_2  g2_by_md0    (.A(MD[0]), .B(g2_b), .Y(g2_single0));
+    dsm_xnor2_2 g2_bit0      (.A(g2_single0), .B(g2_an), .Y(PP2[0]));
+    dsm_and2_2  g2_by_md1    (.A(MD[1]), .B(g2_b), .Y(g2_single1));
+    dsm_and2_2  g2_cy_md1    (.A(MD[0]), .B(g2_c), .Y(g2_double1));
+    dsm_xnor2_2 g2_mix1      (.A(g2_single1), .B(g2_double1), .Y(g2_pair1));
+    dsm_xnor2_2 g2_bit1      (.A(g2_pair1), .B(A[2]), .Y(PP2[1]));
+    dsm_and2_2  g2_by_md2    (.A(MD[2]), .B(g2_b), .Y(g2_single2));
+    dsm_and2_2  g2_cy_md2    (.A(MD[1]), .B(g2_c), .Y(g2_double2));
+    dsm_xnor2_2 g2_mix2      (.A(g2_single2), .B(g2_double2), .Y(g2_pair2));
+    dsm_xnor2_2 g2_bit2      (.A(g2_pair2), .B(A[2]), .Y(PP2[2]));
+    dsm_and2_2  g2_by_md3    (.A(MD[3]), .B(g2_b), .Y(g2_single3));
+    dsm_and2_2  g2_cy_md3    (.A(MD[2]), .B(g2_c), .Y(g2_double3));
+    dsm_xnor2_2 g2_mix3      (.A(g2_single3), .B(g2_double3), .Y(g2_pair3));
+    dsm_xnor2_2 g2_bit3      (.A(g2_pair3), .B(A[2]), .Y(PP2[3]));
+    dsm_and2_2  g2_by_md4    (.A(MD[4]), .B(g2_b), .Y(g2_single4));
+    dsm_and2_2  g2_cy_md4    (.A(MD[3]), .B(g2_c), .Y(g2_double4));
+    dsm_xnor2_2 g2_mix4      (.A(g2_single4), .B(g2_double4), .Y(g2_pair4));
+    dsm_xnor2_2 g2_bit4      (.A(g2_pair4), .B(A[2]), .Y(PP2[4]));
+    dsm_and2_2  g2_by_md5    (.A(MD[5]), .B(g2_b), .Y(g2_single5));
+    dsm_and2_2  g2_cy_md5    (.A(MD[4]), .B(g2_c), .Y(g2_double5));
+    dsm_xnor2_2 g2_mix5      (.A(g2_single5), .B(g2_double5), .Y(g2_pair5));
+    dsm_xnor2_2 g2_bit5      (.A(g2_pair5), .B(A[2]), .Y(PP2[5]));
+    dsm_and2_2  g2_by_md6    (.A(MD[6]), .B(g2_b), .Y(g2_single6));
+    dsm_and2_2  g2_cy_md6    (.A(MD[5]), .B(g2_c), .Y(g2_double6));
+    dsm_xnor2_2 g2_mix6      (.A(g2_single6), .B(g2_double6), .Y(g2_pair6));
+    dsm_xnor2_2 g2_bit6      (.A(g2_pair6), .B(A[2]), .Y(PP2[6]));
+    dsm_and2_2  g2_by_md7    (.A(MD[7]), .B(g2_b), .Y(g2_single7));
+    dsm_and2_2  g2_cy_md7    (.A(MD[6]), .B(g2_c), .Y(g2_double7));
+    dsm_xnor2_2 g2_mix7      (.A(g2_single7), .B(g2_double7), .Y(g2_pair7));
+    dsm_xnor2_2 g2_bit7      (.A(g2_pair7), .B(A[2]), .Y(PP2[7]));
+    dsm_and2_2  g2_cy_md8    (.A(MD[7]), .B(g2_c), .Y(g2_double8));
+    dsm_xnor2_2 g2_mix8      (.A(g2_single7), .B(g2_double8), .Y(g2_pair8));
+    dsm_xnor2_2 g2_bit8      (.A(g2_pair8), .B(A[2]), .Y(PP2[8]));
+
+    // group 3, MR[7:5]
+    dsm_inv_2   g3_sign_n    (.A(MR[7]), .Y(g3_an));
+    dsm_inv_2   g3_sign      (.A(g3_an), .Y(A[3]));
+    dsm_xnor2_2 g3_single_n  (.A(MR[6]), .B(MR[5]), .Y(g3_bn));
+    dsm_inv_2   g3_single    (.A(g3_bn), .Y(g3_b));
+    dsm_xnor2_2 g3_differ    (.A(g3_an), .B(MR[6]), .Y(g3_x));
+    dsm_and2_2  g3_double    (.A(g3_x), .B(g3_bn), .Y(g3_c));
+
+    dsm_and2_2  g3_by_md0    (.A(MD[0]), .B(g3_b), .Y(g3_single0));
+    dsm_xnor2_2 g3_bit0      (.A(g3_single0), .B(g3_an), .Y(PP3[0]));
+    dsm_and2_2  g3_by_md1    (.A(MD[1]), .B(g3_b), .Y(g3_single1));
+    dsm_and2_2  g3_cy_md1    (.A(MD[0]), .B(g3_c), .Y(g3_double1));
+    dsm_xnor2_2 g3_mix1      (.A(g3_single1), .B(g3_double1), .Y(g3_pair1));
+    dsm_xnor2_2 g3_bit1      (.A(g3_pair1), .B(A[3]), .Y(PP3[1]));
+    dsm_and2_2  g3_by_md2    (.A(MD[2]), .B(g3_b), .Y(g3_single2));
+    dsm_and2_2  g3_cy_md2    (.A(MD[1]), .B(g3_c), .Y(g3_double2));
+    dsm_xnor2_2 g3_mix2      (.A(g3_single2), .B(g3_double2), .Y(g3_pair2));
+    dsm_xnor2_2 g3_bit2      (.A(g3_pair2), .B(A[3]), .Y(PP3[2]));
+    dsm_and2_2  g3_by_md3    (.A(MD[3]), .B(g3_b), .Y(g3_single3));
+    dsm_and2_2  g3_cy_md3    (.A(MD[2]), .B(g3_c), .Y(g3_double3));
+    dsm_xnor2_2 g3_mix3      (.A(g3_single3), .B(g3_double3), .Y(g3_pair3));
+    dsm_xnor2_2 g3_bit3      (.A(g3_pair3), .B(A[3]), .Y(PP3[3]));
+    dsm_and2_2  g3_by_md4    (.A(MD[4]), .B(g3_b), .Y(g3_single4));
+    dsm_and2_2  g3_cy_md4    (.A(MD[3]), .B(g3_c), .Y(g3_double4));
+    dsm_xnor2_2 g3_mix4      (.A(g3_single4), .B(g3_double4), .Y(g3_pair4));
+    dsm_xnor2_2 g3_bit4      (.A(g3_pair4), .B(A[3]), .Y(PP3[4]));
+    dsm_and2_2  g3_by_md5    (.A(MD[5]), .B(g3_b), .Y(g3_single5));
+    dsm_and2_2  g3_cy_md5    (.A(MD[4]), .B(g3_c), .Y(g3_double5));
+    dsm_xnor2_2 g3_mix5      (.A(g3_single5), .B(g3_double5), .Y(g3_pair5));
+    dsm_xnor2_2 g3_bit5      (.A(g3_pair5), .B(A[3]), .Y(PP3[5]));
+    dsm_and2_2  g3_by_md6    (.A(MD[6]), .B(g3_b), .Y(g3_single6));
+    dsm_and2_2  g3_cy_md6    (.A(MD[5]), .B(g3_c), .Y(g3_double6));
+    dsm_xnor2_2 g3_mix6      (.A(g3_single6), .B(g3_double6), .Y(g3_pair6));
+    dsm_xnor2_2 g3_bit6      (.A(g3_pair6), .B(A[3]), .Y(PP3[6]));
+    dsm_and2_2  g3_by_md7    (.A(MD[7]), .B(g3_b), .Y(g3_single7));
+    dsm_and2_2  g3_cy_md7    (.A(MD[6]), .B(g3_c), .Y(g3_double7));
+    dsm_xnor2_2 g3_mix7      (.A(g3_single7), .B(g3_double7), .Y(g3_pair7));
+    dsm_xnor2_2 g3_bit7      (.A(g3_pair7), .B(A[3]), .Y(PP3[7]));
+    dsm_and2_2  g3_cy_md8    (.A(MD[7]), .B(g3_c), .Y(g3_double8));
+    dsm_xnor2_2 g3_mix8      (.A(g3_single7), .B(g3_double8), .Y(g3_pair8));
+    dsm_xnor2_2 g3_bit8      (.A(g3_pair8), .B(A[3]), .Y(PP3[8]));
+
+endmodule

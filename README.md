@@ -6,8 +6,9 @@ Magic Tcl procedure on a 5.44 um row of `dsm_site`, has a hand-written CDL schem
 and its LEF is written by Magic from the layout. Logic uses the lvt nfet and the
 standard pfet of the kit at L = 0.15 um and at least 0.42 um wide.
 
-This release holds the row template and five cells, with Liberty at two corners
-and a Verilog model of each cell from the project's own characteriser.
+This release holds the row template and six cells, with Liberty at two corners
+and a Verilog model of each cell from the project's own characteriser, and the
+first block on them, the Booth selection of the MAC in gate-level Verilog.
 
 | Cell          | Function                        | Size (sites) |
 |---------------|---------------------------------|-------------:|
@@ -16,13 +17,15 @@ and a Verilog model of each cell from the project's own characteriser.
 | `dsm_and2_2`  | Y = A & B, pass transistors     | 9            |
 | `dsm_tap_1`   | well ties, end cap              | 2            |
 | `dsm_tie_1`   | HI = 1, LO = 0                  | 4            |
+| `dsm_fill_1`  | filler, rails and wells only    | 1            |
 
 ## Set-up
 
 On a fresh machine, from the repository root:
 
     make all      # layouts, extracted netlists, LEF, Liberty and Verilog under build/
-    make check    # tcltest suites, five-corner bench runs, sizing, then signoff run signoff/dsm.toml
+    make check    # tcltest suites, five-corner bench runs, sizing, the Booth block
+                  # in Icarus, then signoff run signoff/dsm.toml
 
 `make check` ends with the last line of `signoff`. Only `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`, the list of
@@ -40,6 +43,7 @@ schematics, the LEF and the specification rows, and these tools.
 | ngspice             | benches, sizing, corner runs and characterisation       |
 | KLayout             | the kit's DRC deck inside signoff                       |
 | OpenROAD            | tap placement runs for the tap datasheet                |
+| Icarus Verilog      | every operand pair of the Booth block, with specify     |
 | tclsh and tcltest   | drivers and unit tests                                  |
 | make                | the build                                               |
 
@@ -55,6 +59,7 @@ is replaced by another.
 | `char/`                  | characteriser, Liberty and Verilog writers            |
 | `lib/`                   | committed Liberty of each corner                      |
 | `bench/`                 | SPICE benches, the sizing driver and the corner runner|
+| `block/booth/`           | Booth selection netlist, its generator, model, bench  |
 | `signoff/`               | `dsm.toml`, the locked `dsm.limits.toml`, `pending`   |
 | `tests/`                 | tcltest suites, `cases/`, `fixtures/`, `faults/`      |
 | `doc/`                   | library datasheet and the design review table         |
