@@ -18,9 +18,9 @@ EXTRACTED := $(CELLS:%=$(BUILD)/extracted/%.spice)
 LIBERTY   := $(CORNERS:%=$(BUILD)/lib/dsm_%.lib)
 VERILOG   := $(CELLS:%=$(BUILD)/verilog/%.v)
 
-.PHONY: all cells extract lib views check test corners sizing booth signoff clean
+.PHONY: all cells extract lib views block picture check test corners sizing booth signoff clean
 
-all: cells extract lib views
+all: cells extract lib views block
 
 # -----------------------------------------------------------------------------
 # Layouts
@@ -66,13 +66,55 @@ $(LIBERTY) $(VERILOG) &: $(EXTRACTED) $(LEF) $(CHAR) signoff/dsm.limits.toml
 	    echo "stage lib: $$(( $$(date +%s) - start )) s on $$(nproc) cores"; exit $$status
 
 # -----------------------------------------------------------------------------
+# Routed block
+# -----------------------------------------------------------------------------
+
+BLOCK      := booth
+OPENROAD   := openroad -exit -no_init
+FLOW_STEPS := floorplan taps pdn place route fill gates
+ROUTED     := $(BUILD)/block/6_final.gds
+
+block: $(ROUTED)
+
+# The flow fails on a step that fails, on a slew, capacitance or antenna past
+# the limits, and on a routed netlist that differs from the model.
+BLOCK_SRC  := $(addprefix block/$(BLOCK)/,$(BLOCK).v $(BLOCK).sdc settings.tcl check.tcl model.tcl $(BLOCK)_tb.v)
+
+$(ROUTED): $(GDS) $(LEF) $(CORNERS:%=lib/dsm_%.lib) $(wildcard block/flow/*.tcl) $(BLOCK_SRC)
+	@start=$$(date +%s); status=0; mkdir -p $(BUILD)/block; \
+	for step in $(FLOW_STEPS); do \
+	    echo "openroad $$step"; \
+	    BLOCK=$(BLOCK) $(OPENROAD) block/flow/$$step.tcl > $(BUILD)/block/$$step.log 2>&1 \
+	        && ! grep -q "^\[ERROR" $(BUILD)/block/$$step.log \
+	        || { tail -20 $(BUILD)/block/$$step.log; status=1; break; }; \
+	done; \
+	if [ $$status -eq 0 ]; then \
+	    echo "magic gds"; \
+	    ( cd $(BUILD)/block && BLOCK=$(BLOCK) $(MAGIC) $(abspath block/flow/gds.tcl) > gds.log 2>&1 ) \
+	        && ! grep -q "^gds:.*\(error\|failed\)" $(BUILD)/block/gds.log \
+	        || { tail -20 $(BUILD)/block/gds.log; status=1; }; \
+	fi; \
+	if [ $$status -eq 0 ]; then \
+	    tclsh block/flow/judge.tcl $(BUILD)/block/limits.rpt tt ss || status=1; \
+	fi; \
+	if [ $$status -eq 0 ]; then \
+	    tclsh block/$(BLOCK)/check.tcl $(BUILD)/block/6_final.v || status=1; \
+	fi; \
+	echo "stage block: $$(( $$(date +%s) - start )) s on $$(nproc) cores"; \
+	if [ $$status -ne 0 ]; then rm -f $@; exit 1; fi; test -s $@
+
+# The picture of the block's datasheet, drawn without a display
+picture: $(ROUTED)
+	BLOCK=$(BLOCK) QT_QPA_PLATFORM=offscreen $(OPENROAD) block/flow/picture.tcl > $(BUILD)/block/picture.log 2>&1
+
+# -----------------------------------------------------------------------------
 # Tests and sign-off
 # -----------------------------------------------------------------------------
 
 # Each stage prints its wall time, so that the CI budget is kept from runs.
 STAMP = echo "stage $@: $$(( $$(date +%s) - start )) s on $$(nproc) cores"
 
-test: extract
+test: extract $(ROUTED)
 	@start=$$(date +%s); tclsh tests/all.tcl; status=$$?; $(STAMP); exit $$status
 
 # signoff signs off tt and ss; the own runs below add ff, sf and fs
@@ -92,7 +134,7 @@ booth:
 	    && git diff --exit-code -- block/booth/booth.v \
 	    && tclsh block/booth/check.tcl; status=$$?; $(STAMP); exit $$status
 
-signoff: cells
+signoff: cells $(ROUTED)
 	@start=$$(date +%s); signoff run signoff/dsm.toml; status=$$?; $(STAMP); exit $$status
 
 # Tests and sign-off both run whatever the other gives, and either fails check.

@@ -40,15 +40,22 @@ The review's findings are listed below.
        ``dsm_tap_1`` also as end cap at every row end.
      - ``tests/tap_reach.test`` on tap positions from OpenROAD runs of
        ``cells/dsm_tap_1/tap_rows.tcl`` and on a Magic probe of the 14.915 um
-       reach. Magic's full rules on the routed block, in the signoff check
-       ``routed``, come in step 4.
+       reach. ``make block`` places the taps of the Booth selection with
+       ``tapcell -distance 14.26`` and ``dsm_tap_1`` as end cap
+       (``block/flow/taps.tcl``), and the signoff check ``routed`` runs Magic's
+       full rules and the kit's KLayout deck on the routed block's GDS, with no
+       violation, in every CI run.
    * - R2
      - Cells with no role in the MAC logic, spares and port diodes are missing from
        the routed block, and ``routed`` fails.
      - high
      - Every row cell has a stated role in the block, and spares and port diodes
        carry ``keep``.
-     - The signoff check ``routed``, from step 4 on.
+     - The signoff check ``routed`` on the Booth selection, in every CI run. It
+       finds each of the six row cells of this release in the block as now drawn:
+       ``dsm_inv_2`` for B, ``dsm_xnor2_2`` and ``dsm_and2_2`` in the encoder and
+       selection, ``dsm_tie_1`` for MR[-1], ``dsm_tap_1`` from tap insertion and
+       ``dsm_fill_1`` from filler placement.
    * - R3
      - The CI run fits 60 minutes on 8 cores only.
      - high
@@ -108,7 +115,14 @@ The review's findings are listed below.
      - medium
      - The block flow fails on an OpenSTA slew or capacitance violation at either
        corner and on a ``check_antennas`` violation.
-     - The block flow's tests, in step 4.
+     - ``make block`` runs ``block/flow/gates.tcl`` (OpenSTA with OpenRCX
+       parasitics at tt and ss, and ``check_antennas``) and fails through
+       ``block/flow/judge.tcl`` on any slew or capacitance past the Liberty
+       limits or any antenna violation. ``tests/block.test`` holds the judge to
+       cases just past and under each limit, an antenna count of one, a missing
+       corner and missing, cut or garbled reports, and runs OpenSTA on a planted
+       netlist whose one net carries twenty XNOR inputs, which fails the gate.
+       The routed block passes it.
    * - R10
      - A sign line A feeds ten inputs and MD[7] twelve AND inputs, past a largest
        load index of nine inputs and wire, so the flow's capacitance gate fails.
@@ -123,8 +137,10 @@ The review's findings are listed below.
        dsm_xnor2_2, raised the top slew at both corners in ``make lib``.
        ``tests/liberty.test`` (limits at the table edges) holds both in the
        committed Liberty. The index and its reasons are in the dsm Library
-       Datasheet, section 4. The load ratio that each block flow prints and the
-       shared AND come with the blocks of step 4.
+       Datasheet, section 4. ``make block`` prints the worst ratio of a routed
+       net's load to ``max_capacitance`` at either corner: 0.844, on MD[0] at tt
+       for the Booth selection, whose netlist shares one AND for B and MD[7] in
+       bits 7 and 8, so that no MD line feeds more than eight ANDs.
    * - R11
      - Row cells added after the first routed block are missing from it, and
        ``routed`` fails for each.

@@ -5,6 +5,9 @@
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 
+# Suites that call signoff need the project root as their folder.
+cd $root
+
 # -----------------------------------------------------------------------------
 # Listed misses
 # -----------------------------------------------------------------------------

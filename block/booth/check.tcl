@@ -323,18 +323,21 @@ proc check::load_report {netlist_text} {
     return [format "heaviest net %s, %d cell inputs, %.5g fF of typical pin capacitance" $net $count $total]
 }
 
-proc check::main {} {
+proc check::main {{path ""}} {
     variable root
     variable netlist
     variable directed
     variable folder
     set started [clock milliseconds]
-    set text    [read_file [file join $root $netlist]]
+    if {$path eq ""} {
+        set path [file join $root $netlist]
+    }
+    set text    [read_file $path]
     set wait    [wait_ns $text]
-    puts "booth: wait $wait ns a vector, the longest path of the greatest typical delays"
+    puts "booth: [file tail $path], wait $wait ns a vector, the longest path of the greatest typical delays"
     puts "booth: [load_report $text]"
 
-    set output  [simulate [file join $root $netlist] $wait [file join $root $folder]]
+    set output  [simulate $path $wait [file join $root $folder [file rootname [file tail $path]]]]
     set count   [compare $output 65536]
     set records [directed [read_file [file join $root $directed]]]
     directed_in_output $records $output
@@ -344,7 +347,11 @@ proc check::main {} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[catch {check::main} message]} {
+    if {[llength $argv] > 1} {
+        puts stderr "usage: tclsh block/booth/check.tcl ?NETLIST?"
+        exit 2
+    }
+    if {[catch {check::main {*}$argv} message]} {
         puts stderr $message
         exit 1
     }

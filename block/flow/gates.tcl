@@ -1,0 +1,25 @@
+# =============================================================================
+# gates.tcl  Routed parasitics, Liberty limits and antennas
+# =============================================================================
+
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+source [file join [file dirname [file normalize [info script]]] limits_report.tcl]
+
+flow::open_step 6_final
+
+# parasitics of the routed wires, with the kit flow's extraction rules
+extract_parasitics -ext_model_file [file join $::env(FLOW_HOME) platforms sky130hd rcx_patterns.rules]
+write_spef [flow::path 6_final.spef]
+read_spef  [flow::path 6_final.spef]
+
+set antennas [check_antennas -report_file [flow::path antenna.rpt]]
+limits_report [flow::path limits.rpt] [dict keys $flow::libs] $antennas
+
+# worst path of each corner, for the block's datasheet
+foreach corner [dict keys $flow::libs] {
+    sta::redirect_file_begin [flow::path worst_$corner.rpt]
+    report_checks -unconstrained -corner $corner -format full -digits 3 -fields {slew cap}
+    sta::redirect_file_end
+}
+report_design_area
+report_wire_length -net * -summary

@@ -8,7 +8,8 @@ standard pfet of the kit at L = 0.15 um and at least 0.42 um wide.
 
 This release holds the row template and six cells, with Liberty at two corners
 and a Verilog model of each cell from the project's own characteriser, and the
-first block on them, the Booth selection of the MAC in gate-level Verilog.
+first block on them, the Booth selection of the MAC, in gate-level Verilog and
+placed and routed on rows of `dsm_site`.
 
 | Cell          | Function                        | Size (sites) |
 |---------------|---------------------------------|-------------:|
@@ -23,7 +24,7 @@ first block on them, the Booth selection of the MAC in gate-level Verilog.
 
 On a fresh machine, from the repository root:
 
-    make all      # layouts, extracted netlists, LEF, Liberty and Verilog under build/
+    make all      # layouts, extracted netlists, LEF, Liberty, Verilog and the routed block under build/
     make check    # tcltest suites, five-corner bench runs, sizing, the Booth block
                   # in Icarus, then signoff run signoff/dsm.toml
 
@@ -38,11 +39,11 @@ schematics, the LEF and the specification rows, and these tools.
 
 | Tool                | Use                                                     |
 |---------------------|---------------------------------------------------------|
-| Magic               | layout from Tcl, GDS, LEF, and extraction inside signoff|
+| Magic               | layout from Tcl, GDS, LEF, the block's GDS, and extraction inside signoff |
 | netgen              | LVS inside signoff                                      |
 | ngspice             | benches, sizing, corner runs and characterisation       |
 | KLayout             | the kit's DRC deck inside signoff                       |
-| OpenROAD            | tap placement runs for the tap datasheet                |
+| OpenROAD            | the block flow, and tap placement runs for the tap datasheet |
 | Icarus Verilog      | every operand pair of the Booth block, with specify     |
 | tclsh and tcltest   | drivers and unit tests                                  |
 | make                | the build                                               |
@@ -59,7 +60,8 @@ is replaced by another.
 | `char/`                  | characteriser, Liberty and Verilog writers            |
 | `lib/`                   | committed Liberty of each corner                      |
 | `bench/`                 | SPICE benches, the sizing driver and the corner runner|
-| `block/booth/`           | Booth selection netlist, its generator, model, bench  |
+| `block/flow/`            | OpenROAD and Magic steps of the block flow, its gate  |
+| `block/booth/`           | Booth selection netlist, its generator, model, bench, flow settings |
 | `signoff/`               | `dsm.toml`, the locked `dsm.limits.toml`, `pending`   |
 | `tests/`                 | tcltest suites, `cases/`, `fixtures/`, `faults/`      |
 | `doc/`                   | library datasheet and the design review table         |
