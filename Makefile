@@ -127,11 +127,11 @@ sizing:
 	@start=$$(date +%s); tclsh bench/sizing.tcl \
 	    && git diff --exit-code -- 'cells/*/sizing.rst'; status=$$?; $(STAMP); exit $$status
 
-# The netlist is generated; a netlist that moves must be committed. Every
-# operand pair then runs in Icarus against the model.
+# The netlist is generated, and the committed one must be what its generator
+# writes. Every operand pair then runs in Icarus against the model.
 booth:
-	@start=$$(date +%s); tclsh block/booth/netlist.tcl \
-	    && git diff --exit-code -- block/booth/booth.v \
+	@start=$$(date +%s); tclsh block/booth/netlist.tcl $(BUILD)/booth/booth.v \
+	    && diff -q $(BUILD)/booth/booth.v block/booth/booth.v \
 	    && tclsh block/booth/check.tcl; status=$$?; $(STAMP); exit $$status
 
 signoff: cells $(ROUTED)

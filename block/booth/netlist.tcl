@@ -105,9 +105,10 @@ proc netlist::text {} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    set path [file join $netlist::root block booth booth.v]
+    set path [expr {[llength $argv] ? [lindex $argv 0] : [file join $netlist::root block booth booth.v]}]
+    file mkdir [file dirname $path]
     set channel [open $path w]
     puts -nonewline $channel [netlist::text]
     close $channel
-    puts "netlist: wrote block/booth/booth.v"
+    puts "netlist: wrote $path"
 }
