@@ -255,22 +255,24 @@ check ``arcs`` confirms.
 9. Run Time
 -----------
 
-The library must be rebuilt and checked within 60 minutes on a machine of 2 cores.
-The run below is ``taskset -c 0,1 bash .ci/run`` on a clean clone of commit
-6e62987 with an empty HOME, on 20 December 2026, with ``nproc`` giving 2. Each
-figure is the wall time that the stage printed.
+The library and its first block must be rebuilt and checked within 60 minutes on a
+machine of 2 cores. The run below is ``taskset -c 0,1 bash .ci/run`` on a clean
+clone of commit 661395d with an empty HOME, on 20 December 2026, with ``nproc``
+giving 2. Each figure is the wall time that the stage printed.
 
 ==================================  ==========
 Stage                               Wall (s)
 ==================================  ==========
-Packages and tools                  5
-``make all``                        247
-of which characterisation (lib)     237
-``make test``, tcltest suites       50
+Packages and tools                  4
+``make all``                        311
+of which characterisation (lib)     264
+of which the routed block           37
+``make test``, tcltest suites       52
 ``make corners``                    50
-``make sizing``                     69
-``make signoff``                    27
-Whole run                           448
+``make sizing``                     75
+``make booth``                      12
+``make signoff``                    30
+Whole run                           534
 ==================================  ==========
 
 The characteriser made 38 ngspice runs: a reference chain and four pin decks at
@@ -278,4 +280,6 @@ each corner, and two rounds of arc decks for the raise of section 4.2. Every arc
 deck of dsm_xnor2_2 ran twice in each round, because its output had not settled
 within the first window, which is set by the inverter's reference delay. The
 sizing driver made 15 runs, one for each cell and corner, where the inverter-only
-bench before it made 19 runs for one cell in 126 s.
+bench before it made 19 runs for one cell in 126 s. The routed block's stage
+includes its 65,536 operand pairs in Icarus on the routed netlist, and ``make
+booth`` runs them on the gate-level netlist.

@@ -159,7 +159,9 @@ test block-4.1 {a net loaded past max_capacitance fails the gate} -body {
 
 # Twenty dsm_xnor2_2 A inputs at the typical corner, by hand from the Liberty
 test block-4.2 {OpenSTA's load of the planted net is twenty XNOR inputs} -body {
-    set result [judge::parse [read [open [overload_report]]]]
+    set channel [open [overload_report]]
+    set result [judge::parse [read $channel]]
+    close $channel
     lassign [dict get $result corners tt capacitance] pin limit value
     set channel [open [file join $root lib dsm_tt_025C_0v50.lib]]
     set text [read $channel]
@@ -170,8 +172,10 @@ test block-4.2 {OpenSTA's load of the planted net is twenty XNOR inputs} -body {
 } -result 1
 
 test block-4.3 {the routed block passes the gate} -body {
-    set path [file join $root build block limits.rpt]
-    judge::failures [judge::parse [read [open $path]]] {tt ss}
+    set channel [open [file join $root build block limits.rpt]]
+    set result [judge::parse [read $channel]]
+    close $channel
+    judge::failures $result {tt ss}
 } -result {}
 
 cleanupTests
