@@ -304,22 +304,23 @@ proc check::simulate {netlist wait_ns folder {pairs ""}} {
     return $output
 }
 
-proc check::wait_ns {netlist_text} {
+# Instances of a netlist, the kinds of cell among them and the typical Liberty
+proc check::netlist_and_liberty {netlist_text} {
     variable root
     variable liberty
     set instances [instances $netlist_text]
     set cells     [lsort -unique [lmap instance $instances {lindex $instance 0}]]
-    set delays    [greatest_delays [read_file [file join $root $liberty]] $cells]
-    return [expr {int(ceil([longest_path $instances $delays]))}]
+    return [list $instances $cells [read_file [file join $root $liberty]]]
+}
+
+proc check::wait_ns {netlist_text} {
+    lassign [netlist_and_liberty $netlist_text] instances cells text
+    return [expr {int(ceil([longest_path $instances [greatest_delays $text $cells]]))}]
 }
 
 proc check::load_report {netlist_text} {
-    variable root
-    variable liberty
-    set instances [instances $netlist_text]
-    set cells     [lsort -unique [lmap instance $instances {lindex $instance 0}]]
-    set capacitances [pin_capacitances [read_file [file join $root $liberty]] $cells]
-    lassign [heaviest_net $instances $capacitances] net count total
+    lassign [netlist_and_liberty $netlist_text] instances cells text
+    lassign [heaviest_net $instances [pin_capacitances $text $cells]] net count total
     return [format "heaviest net %s, %d cell inputs, %.5g fF of typical pin capacitance" $net $count $total]
 }
 
