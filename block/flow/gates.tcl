@@ -12,8 +12,8 @@ extract_parasitics -ext_model_file [file join $::env(FLOW_HOME) platforms sky130
 write_spef [flow::path 6_final.spef]
 read_spef  [flow::path 6_final.spef]
 
-set antennas [check_antennas -report_file [flow::path antenna.rpt]]
-limits_report [flow::path limits.rpt] [dict keys $flow::libs] $antennas
+check_antennas -report_file [flow::path antenna.rpt]
+limits_report [flow::path limits.rpt] [dict keys $flow::libs] [ant::antenna_violation_count]
 
 # worst path of each corner, for the block's datasheet
 foreach corner [dict keys $flow::libs] {
