@@ -119,11 +119,12 @@ test: extract $(ROUTED)
 
 # signoff signs off tt and ss; the own runs below add ff, sf and fs
 corners: extract
-	@start=$$(date +%s); tclsh bench/corners.tcl tie_dc xnor2_levels and2_levels; \
+	@start=$$(date +%s); tclsh bench/corners.tcl tie_dc xnor2_levels and2_levels buf4_levels xor2_levels; \
 	    status=$$?; $(STAMP); exit $$status
 
-# The sizing driver writes every table afresh; a table that moves must be committed.
-sizing:
+# The sizing driver writes every table afresh; a table that moves must be
+# committed. The drive benches compare with the extracted dsm_inv_2.
+sizing: extract
 	@start=$$(date +%s); tclsh bench/sizing.tcl \
 	    && git diff --exit-code -- 'cells/*/sizing.rst'; status=$$?; $(STAMP); exit $$status
 

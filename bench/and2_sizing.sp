@@ -1,10 +1,10 @@
 dsm_and2_2 sizing bench
 * =============================================================================
-* and2_sizing.sp  Restoring stack and levels of the dsm_and2_2 circuit
+* and2_sizing.sp  Levels of the dsm_and2_2 circuit at each pull width
 * =============================================================================
 
 * bench/sizing.tcl sets the corner, the model path, the fixed widths and the
-* widths of wstack. Each input comes from a least-width inverter, the weakest
+* widths of wpull. Each input comes from a least-width inverter, the weakest
 * driver of the library, which is where hazard H1 appears.
 .option gmin=1e-15
 .temp   25
@@ -13,7 +13,7 @@ dsm_and2_2 sizing bench
 .param wn_inv = 1.20
 .param wp_inv = 0.42
 .param wpass  = 0.42
-.param wstack = 0.42
+.param wpull  = 1.20
 
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 
@@ -28,12 +28,12 @@ XN1   bn  b   vgnd  vgnd  sky130_fd_pr__nfet_01v8_lvt  W={wn_inv}  L=0.15
 XP1   bn  b   vpwr  vpwr  sky130_fd_pr__pfet_01v8      W={wp_inv}  L=0.15
 XN2   bp  bn  vgnd  vgnd  sky130_fd_pr__nfet_01v8_lvt  W={wn_inv}  L=0.15
 XP2   bp  bn  vpwr  vpwr  sky130_fd_pr__pfet_01v8      W={wp_inv}  L=0.15
-XN3   y   an  vgnd  vgnd  sky130_fd_pr__nfet_01v8_lvt  W={wpass}   L=0.15
+XN3A  y   an  vgnd  vgnd  sky130_fd_pr__nfet_01v8_lvt  W={wpull}   L=0.15  m=2
 XP3   y   a   vgnd  vpwr  sky130_fd_pr__pfet_01v8      W={wpass}   L=0.15
 XN4   y   a   bp    vgnd  sky130_fd_pr__nfet_01v8_lvt  W={wpass}   L=0.15
-XN5   y   bn  vgnd  vgnd  sky130_fd_pr__nfet_01v8_lvt  W={wpass}   L=0.15
-XP4   y   bn  up    vpwr  sky130_fd_pr__pfet_01v8      W={wstack}  L=0.15
-XP5   up  an  vpwr  vpwr  sky130_fd_pr__pfet_01v8      W={wstack}  L=0.15
+XN5A  y   bn  vgnd  vgnd  sky130_fd_pr__nfet_01v8_lvt  W={wpull}   L=0.15  m=2
+XP4A  y   bn  up    vpwr  sky130_fd_pr__pfet_01v8      W={wpull}   L=0.15  m=2
+XP5A  up  an  vpwr  vpwr  sky130_fd_pr__pfet_01v8      W={wpull}   L=0.15  m=2
 .ends and2
 
 .subckt least_inverter in out vpwr vgnd
@@ -54,25 +54,12 @@ Xdb    inb   b     vpwr  0  least_inverter
 Xdut   a     b     y     vpwr  0  and2
 
 * -----------------------------------------------------------------------------
-* Stack current against one least-width pfet
-* -----------------------------------------------------------------------------
-
-* Both stacks source current into a node held at VDD/2 with their gates on.
-* The rule is on the simulated current, because a series pair in weak
-* inversion does not give half the current of one device of the same width.
-Vstack ys    0     {vdd / 2}
-XS4    ys    0     us    vpwr  sky130_fd_pr__pfet_01v8      W={wstack}  L=0.15
-XS5    us    0     vpwr  vpwr  sky130_fd_pr__pfet_01v8      W={wstack}  L=0.15
-Vref   yr    0     {vdd / 2}
-XR     yr    0     vpwr  vpwr  sky130_fd_pr__pfet_01v8      W=0.42       L=0.15
-
-* -----------------------------------------------------------------------------
 * Operating point of every vector at each width
 * -----------------------------------------------------------------------------
 
 .control
-foreach width 0.42
-  alterparam wstack = $width
+foreach width 1.20
+  alterparam wpull = $width
   reset
   echo "width = $width"
 
@@ -82,10 +69,6 @@ foreach width 0.42
   set supply = "$&supply"
   let level = v(y)
   set y11 = "$&level"
-  let current = i(vstack) * 1e9
-  set stack = "$&current"
-  let current = i(vref) * 1e9
-  set reference = "$&current"
 
   * A = 1, B = 0: Y = 0
   alter vinb dc = $supply
@@ -117,8 +100,6 @@ foreach width 0.42
   let vdd_mv    = $supply * 1000
   let high_mv   = high * 1000
   let low_mv    = low * 1000
-  let stack_na  = $stack
-  let ref_na    = $reference
   let swing_pct = 100 * high / $supply
   if 100 * (1 - low / $supply) < swing_pct
     let swing_pct = 100 * (1 - low / $supply)
@@ -126,8 +107,6 @@ foreach width 0.42
   print vdd_mv
   print high_mv
   print low_mv
-  print stack_na
-  print ref_na
   print swing_pct
   destroy all
 end

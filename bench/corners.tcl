@@ -4,7 +4,8 @@
 
 # signoff signs off tt and ss only. This runner takes the same deck to ff, sf
 # and fs as well, on the netlists that `signoff extract` wrote, and holds each
-# figure to the specification rows that name it.
+# figure to the specification rows that name it, or a levels bench with no
+# such row to full levels.
 
 source [file join [file dirname [file normalize [info script]]] ngspice.tcl]
 source [file join [file dirname [file normalize [info script]]] limits.tcl]
@@ -14,6 +15,9 @@ namespace eval corners {
     variable process {tt ss ff sf fs}
     variable vdd     0.5
     variable temp    25
+
+    # least swing of full levels, in percent of VDD
+    variable full_levels 90
 }
 
 # -----------------------------------------------------------------------------
@@ -43,6 +47,16 @@ proc corners::spec_rows {path bench} {
         lappend rows $row
     }
     return $rows
+}
+
+# A levels bench whose cell has no five-corner row is held to full levels at
+# every process corner, the sizing rule of the architecture, section 3.3.
+proc corners::full_levels_rows {bench} {
+    variable full_levels
+    if {![regexp {^(.+)_levels$} $bench -> cell]} {
+        return {}
+    }
+    return [list [dict create name ${cell}_full figure swing_pct min $full_levels]]
 }
 
 # -----------------------------------------------------------------------------
@@ -135,6 +149,9 @@ proc corners::main {benches} {
     set rows_of [dict create]
     foreach bench $benches {
         set rows [spec_rows $limits $bench]
+        if {[llength $rows] == 0} {
+            set rows [full_levels_rows $bench]
+        }
         if {[llength $rows] == 0} {
             error "corners: no five-corner specification row names $bench"
         }

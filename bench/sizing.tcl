@@ -33,6 +33,13 @@ proc sizing::cell {name spec} {
             error "sizing: $name has no '$key'"
         }
     }
+    if {[dict exists $spec drive]} {
+        foreach key {deck corners rule text} {
+            if {![dict exists $spec drive $key]} {
+                error "sizing: $name has a drive bench without '$key'"
+            }
+        }
+    }
     set swept [dict get $spec swept]
     if {[llength $swept] != 1} {
         error "sizing: $name sweeps '$swept', not one parameter"
@@ -56,6 +63,14 @@ proc sizing::load_cells {} {
         error "sizing: no bench/*_sizing.tcl names a cell"
     }
     return [dict keys $cells]
+}
+
+proc sizing::drive {name key} {
+    variable cells
+    if {![dict exists $cells $name drive]} {
+        return {}
+    }
+    return [dict get $cells $name drive $key]
 }
 
 proc sizing::spec {name key} {
@@ -128,17 +143,39 @@ proc sizing::choose {name sweeps} {
             }
             set meets [expr {$meets && [holds $rule [lindex $pair 1]]}]
         }
+        set meets [expr {$meets && [drive_holds $name $sweeps $index]}]
         if {$meets && ($chosen eq "" || $width < [lindex $points $chosen 0])} {
             set chosen $index
         }
     }
     if {$chosen eq ""} {
         set widths [lsort -real [lmap pair $points {lindex $pair 0}]]
+        set words "the rule that [spec $name rule_text] at [join $corners {, }]"
+        if {[llength [drive $name corners]]} {
+            append words " and [drive $name text] at [join [drive $name corners] {, }]"
+        }
         error "sizing: $name: no [label $name [spec $name swept]] from [lindex $widths 0] to\
-               [lindex $widths end] um meets the rule that [spec $name rule_text]\
-               at [join $corners {, }]"
+               [lindex $widths end] um meets $words"
     }
     return $chosen
+}
+
+# The drive rule at every drive corner, for the width of one index
+proc sizing::drive_holds {name sweeps index} {
+    set width [lindex [dict get $sweeps [lindex [spec $name rule_corners] 0]] $index 0]
+    foreach corner [drive $name corners] {
+        if {![dict exists $sweeps $corner]} {
+            error "sizing: $name has no sweep at $corner"
+        }
+        set pair [lindex [dict get $sweeps $corner] $index]
+        if {[lindex $pair 0] != $width} {
+            error "sizing: $name: the sweeps differ in width at $corner"
+        }
+        if {![holds [drive $name rule] [lindex $pair 1]]} {
+            return 0
+        }
+    }
+    return 1
 }
 
 proc sizing::failing_corners {name rows} {
@@ -165,12 +202,27 @@ proc sizing::replace_line {text pattern line what} {
     return $text
 }
 
-# The deck sweeps its own parameter over the list of its foreach line.
+# The deck sweeps its own parameter over the list of its foreach line, or of
+# its widths variable where a shared control block runs the loop.
 proc sizing::fill_deck {text library corner fixed widths} {
+    variable root
     set text [replace_line $text {^\.lib[ \t]+[^ \t\n]+[ \t]+[^ \t\n]+[ \t]*$} ".lib \"$library\" $corner" .lib]
+
+    # extracted cells and shared bench parts, from the project root
+    foreach {line relative} [regexp -all -inline -line \
+            {^\.include[ \t]+((?:build/extracted|bench)/[A-Za-z0-9_]+\.(?:spice|sp))[ \t]*$} $text] {
+        set path [file join $root $relative]
+        if {![file readable $path]} {
+            error "sizing: no file $path to include; an extracted netlist comes from make extract"
+        }
+        set text [string map [list $line ".include \"$path\""] $text]
+    }
     dict for {parameter value} $fixed {
         set text [replace_line $text "^\\.param\[ \\t\]+$parameter\[ \\t\]*=.*\$" \
             ".param $parameter = $value" $parameter]
+    }
+    if {[regexp -line {^[ \t]*set[ \t]+widths[ \t]*=} $text]} {
+        return [replace_line $text {^[ \t]*set[ \t]+widths[ \t]*=.*$} "set widths = ( $widths )" "set widths"]
     }
     return [replace_line $text {^[ \t]*foreach[ \t]+width([ \t].*)?$} "foreach width $widths" "foreach width"]
 }
@@ -238,39 +290,65 @@ proc sizing::ngspice_version {} {
 # Runs
 # -----------------------------------------------------------------------------
 
-# One ngspice process a cell and corner sweeps every width, so that the models
-# are read once per corner. Gives a dict of cell to corner to sweep.
+# One ngspice process a cell, bench and corner sweeps every width, so that the
+# models are read once per run. The drive runs are the longest and start
+# first. Gives a dict of cell to corner to sweep, with the drive figures
+# merged into the level figures of their corner.
 proc sizing::run {names widths limit} {
     variable root
     variable folder
     variable corners
     set library [library]
     set jobs {}
-    foreach name $names {
-        set deck     [spec $name deck]
-        set template [read_file [file join $root $deck]]
-        foreach corner $corners {
-            set text [fill_deck $template $library $corner [spec $name fixed] $widths]
-            set path [ngspice::prepare_run [file join $root $folder $name $corner] \
-                [file tail $deck] $text]
-            lappend jobs [list $name $corner $path]
+    foreach kind {drive levels} {
+        foreach name $names {
+            if {$kind eq "drive"} {
+                set deck      [drive $name deck]
+                set figures   {rise_ratio fall_ratio}
+                set run_in    [drive $name corners]
+                set subfolder drive_
+            } else {
+                set deck      [spec $name deck]
+                set figures   [spec $name figures]
+                set run_in    $corners
+                set subfolder ""
+            }
+            if {$deck eq ""} { continue }
+            set template [read_file [file join $root $deck]]
+            foreach corner $run_in {
+                set text [fill_deck $template $library $corner [spec $name fixed] $widths]
+                set path [ngspice::prepare_run [file join $root $folder $name $subfolder$corner] \
+                    [file tail $deck] $text]
+                lappend jobs [list $name $corner $path $deck $figures]
+            }
         }
     }
     if {[catch {ngspice::run_decks [lmap job $jobs {lindex $job 2}] $limit} outputs]} {
         error "sizing: $outputs"
     }
-    set sweeps [dict create]
+    set parsed [dict create]
     set problems {}
     foreach job $jobs {
-        lassign $job name corner path
-        if {[catch {parse_sweep [dict get $outputs $path] [spec $name figures] $widths} points]} {
-            lappend problems "$name at $corner ([spec $name deck]): $points"
+        lassign $job name corner path deck figures
+        if {[catch {parse_sweep [dict get $outputs $path] $figures $widths} points]} {
+            lappend problems "$name at $corner ($deck): $points"
         } else {
-            dict set sweeps $name $corner $points
+            dict lappend parsed $name,$corner $points
         }
     }
     if {[llength $problems]} {
         error [join $problems \n]
+    }
+    set sweeps [dict create]
+    dict for {place runs} $parsed {
+        lassign [split $place ,] name corner
+        set points [lindex $runs end]
+        foreach other [lrange $runs 0 end-1] {
+            set points [lmap point $points extra $other {
+                list [lindex $point 0] [dict merge [lindex $point 1] [lindex $extra 1]]
+            }]
+        }
+        dict set sweeps $name $corner $points
     }
     return $sweeps
 }
@@ -344,7 +422,7 @@ proc sizing::format_table {name version sweeps chosen} {
             at $vdd V and 25 C. One ngspice process at each corner sweeps\
             [label $name $parameter] from [snap $start] um in $step_count steps of\
             [format %.3f $step] um, and the least width that [spec $name rule_text] at\
-            [join [spec $name rule_corners] {, }] is chosen."] \
+            [join [spec $name rule_corners] {, }][drive_words $name] is chosen."] \
         "" \
         "2. Width Sweep" "--------------" "" \
         {*}[reflow "Each width up to the chosen one is listed below, at\
@@ -356,15 +434,24 @@ proc sizing::format_table {name version sweeps chosen} {
         foreach column [spec $name sweep_columns] {
             lappend entries [cell_value $column $row]
         }
-        set meets 1
+        foreach corner [drive $name corners] {
+            set drive_row [lindex [dict get $sweeps $corner] $index 1]
+            lappend entries [format %.3f [dict get $drive_row rise_ratio]] \
+                [format %.3f [dict get $drive_row fall_ratio]]
+        }
+        set meets [drive_holds $name $sweeps $index]
         foreach corner [spec $name rule_corners] {
             set meets [expr {$meets && [holds [spec $name rule] [lindex [dict get $sweeps $corner] $index 1]]}]
         }
         lappend entries [yes_no $meets]
         lappend rows $entries
     }
+    set drive_headings {}
+    foreach corner [drive $name corners] {
+        lappend drive_headings "Rise $corner" "Fall $corner"
+    }
     lappend lines {*}[rst::table [concat Step [list $heading] \
-        [lmap column [spec $name sweep_columns] {lindex $column 0}] Meets] $rows]
+        [lmap column [spec $name sweep_columns] {lindex $column 0}] $drive_headings Meets] $rows]
 
     lappend lines "" "3. Corners" "----------" "" \
         {*}[reflow "The chosen width, [label $name $parameter] = $width um[fixed_words $name $fixed],\
@@ -384,6 +471,15 @@ proc sizing::format_table {name version sweeps chosen} {
         [lmap column [spec $name corner_columns] {lindex $column 0}] [list "Full levels"]]
     lappend lines {*}[rst::table $headings $rows]
     return "[join $lines \n]\n"
+}
+
+# Drive rule of the sizing words, where the cell has a drive bench
+proc sizing::drive_words {name} {
+    if {![llength [drive $name corners]]} {
+        return ""
+    }
+    return ", and [drive $name text] at [join [drive $name corners] {, }] in\
+        [literal [drive $name deck]],"
 }
 
 proc sizing::literal {text} {

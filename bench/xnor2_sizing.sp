@@ -1,18 +1,18 @@
 dsm_xnor2_2 sizing bench
 * =============================================================================
-* xnor2_sizing.sp  Levels of the dsm_xnor2_2 circuit at each pass width
+* xnor2_sizing.sp  Levels of the dsm_xnor2_2 circuit at each path width
 * =============================================================================
 
-* bench/sizing.tcl sets the corner, the model path, the inverter widths and the
-* widths of wpass. Each input comes from a least-width inverter, the weakest
+* bench/sizing.tcl sets the corner, the model path, the fixed widths and the
+* widths of wn. Each input comes from a least-width inverter, the weakest
 * driver of the library, which is where hazard H1 appears.
 .option gmin=1e-15
 .temp   25
 
 .param vdd    = 0.5
-.param wn_inv = 1.20
-.param wp_inv = 0.42
-.param wpass  = 0.42
+.param wp_an  = 0.42
+.param wn     = 1.20
+.param wp     = 0.42
 
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 
@@ -21,16 +21,16 @@ dsm_xnor2_2 sizing bench
 * -----------------------------------------------------------------------------
 
 .subckt xnor2 a b y vpwr vgnd
-XN0   an  a   vgnd  vgnd  sky130_fd_pr__nfet_01v8_lvt  W={wn_inv}  L=0.15
-XP0   an  a   vpwr  vpwr  sky130_fd_pr__pfet_01v8      W={wp_inv}  L=0.15
-XN1   bn  b   vgnd  vgnd  sky130_fd_pr__nfet_01v8_lvt  W={wn_inv}  L=0.15
-XP1   bn  b   vpwr  vpwr  sky130_fd_pr__pfet_01v8      W={wp_inv}  L=0.15
-XN2   bp  bn  vgnd  vgnd  sky130_fd_pr__nfet_01v8_lvt  W={wn_inv}  L=0.15
-XP2   bp  bn  vpwr  vpwr  sky130_fd_pr__pfet_01v8      W={wp_inv}  L=0.15
-XN3   y   a   bp    vgnd  sky130_fd_pr__nfet_01v8_lvt  W={wpass}   L=0.15
-XP3   y   an  bp    vpwr  sky130_fd_pr__pfet_01v8      W={wpass}   L=0.15
-XN4   y   an  bn    vgnd  sky130_fd_pr__nfet_01v8_lvt  W={wpass}   L=0.15
-XP4   y   a   bn    vpwr  sky130_fd_pr__pfet_01v8      W={wpass}   L=0.15
+XN0A  an  a   vgnd  vgnd  sky130_fd_pr__nfet_01v8_lvt  W={wn}     L=0.15  m=2
+XP0A  an  a   vpwr  vpwr  sky130_fd_pr__pfet_01v8      W={wp_an}  L=0.15  m=2
+XN1A  bn  b   vgnd  vgnd  sky130_fd_pr__nfet_01v8_lvt  W={wn}     L=0.15  m=4
+XP1A  bn  b   vpwr  vpwr  sky130_fd_pr__pfet_01v8      W={wp}     L=0.15  m=4
+XN2A  bp  bn  vgnd  vgnd  sky130_fd_pr__nfet_01v8_lvt  W={wn}     L=0.15  m=4
+XP2A  bp  bn  vpwr  vpwr  sky130_fd_pr__pfet_01v8      W={wp}     L=0.15  m=4
+XN3A  y   a   bp    vgnd  sky130_fd_pr__nfet_01v8_lvt  W={wn}     L=0.15  m=4
+XP3A  y   an  bp    vpwr  sky130_fd_pr__pfet_01v8      W={wp}     L=0.15  m=4
+XN4A  y   an  bn    vgnd  sky130_fd_pr__nfet_01v8_lvt  W={wn}     L=0.15  m=4
+XP4A  y   a   bn    vpwr  sky130_fd_pr__pfet_01v8      W={wp}     L=0.15  m=4
 .ends xnor2
 
 .subckt least_inverter in out vpwr vgnd
@@ -55,8 +55,8 @@ Xdut   a     b     y     vpwr  0  xnor2
 * -----------------------------------------------------------------------------
 
 .control
-foreach width 0.42
-  alterparam wpass = $width
+foreach width 1.20
+  alterparam wn = $width
   reset
   echo "width = $width"
 

@@ -6,7 +6,7 @@ set char_folder [file dirname [file normalize [info script]]]
 source [file join [file dirname $char_folder] bench ngspice.tcl]
 source [file join [file dirname $char_folder] bench limits.tcl]
 source [file join [file dirname $char_folder] bench rst.tcl]
-foreach part {library deck run liberty verilog figures} {
+foreach part {library deck run drive liberty verilog figures} {
     source [file join $char_folder $part.tcl]
 }
 unset char_folder part
@@ -51,6 +51,7 @@ proc char::typical_corner {corners} {
 
 proc char::notes {corner reference loads unit heaviest version} {
     variable heaviest_net
+    variable slew_start
     variable window_delays
     variable window_growth
     variable window_rounds
@@ -90,8 +91,9 @@ proc char::notes {corner reference loads unit heaviest version} {
         "                at least the heaviest net, [number $heaviest] fF" \
         "  heaviest net  [heaviest_text]," \
         "                and [dict get $heaviest_net wire_margin] x [dict get $heaviest_net wire_ff] fF of wire" \
-        "  slews         geometric, the reference slew in the middle and the top at least" \
-        "                the slowest output slew at the largest load" \
+        "  slews         geometric, the reference slew in the middle and the top at first" \
+        "                $slew_start reference slews, raised while the slowest output slew at the" \
+        "                largest load is above it" \
         "  limits        max_capacitance and max_transition are the table edges" \
         "" \
         "Units: ns, fF, fJ for energy per transition, pW."]
@@ -133,6 +135,7 @@ proc char::main {} {
     variable slew_growth
     variable slew_rounds
     variable specify_point
+    variable slopes
     set started [clock milliseconds]
     set base    [file join $root build char]
     file delete -force $base
@@ -163,7 +166,7 @@ proc char::main {} {
     set slews    [dict create]
     foreach corner $corners {
         set reference [dict get $references [dict get $corner name] slew]
-        set top [expr {$slew_start * $reference * [lindex $loads end] / [lindex $loads 2]}]
+        set top [expr {$slew_start * $reference}]
         dict set slews [dict get $corner name] [slew_index $reference $top]
     }
 
@@ -191,6 +194,7 @@ proc char::main {} {
         }
         set todo $next
     }
+    puts "char: $round [expr {$round == 1 ? "round" : "rounds"}] of arcs"
 
     # Liberty of each corner and Verilog from the typical tables
     set figures [dict create]
@@ -215,6 +219,15 @@ proc char::main {} {
                 $limits [expr {[lindex [dict get $slews $name] [lindex $specify_point 0]] * 1e9}]]
         }
     }
+    # drive ratios of section 3.4
+    set drive_rows [drive_ratios $slopes]
+    write_file [file join $root build figures dsm_drive.rst] [drive_text $drive_rows]
+    dict for {cell row} [drive_worst $drive_rows] {
+        puts [format "char: %-12s worst drive ratio %.3f (%s %s at %s), limit %.3f%s" $cell \
+            [dict get $row ratio] [join [dict get $row arc] { to }] [dict get $row edge] \
+            [dict get $row corner] [dict get $row limit] [expr {[drive_meets $row] ? "" : ", missed"}]]
+    }
+
     set corner_names [lmap corner $corners {dict get $corner name}]
     dict for {cell rows} $figures {
         write_file [file join $root build figures ${cell}_figures.rst] \

@@ -13,18 +13,20 @@ namespace eval char {
         dsm_xnor2_2 {inputs {A B} outputs {Y "!(A^B)"}}
         dsm_and2_2  {inputs {A B} outputs {Y "A&B"}}
         dsm_fill_1  {inputs {}    outputs {}}
+        dsm_buf_4   {inputs {A}   outputs {Y "A"}}
+        dsm_xor2_2  {inputs {A B} outputs {Y "A^B"}}
     }
 
     # The heaviest net of the MAC, from the architecture, section 7, and finding
     # R10 of the design review. A sign line A feeds nine XNOR inputs and one
-    # adder input. A sink pin of * is the cell's largest input, because the
-    # Booth netlist that picks the XNOR pin is not written yet, and a sink cell
-    # of * is the largest input of the library, which stands in for the adder
-    # until it is drawn. The wire is the 5 fF of finding R10 until a routed
-    # block gives its own.
+    # adder input. The XNOR sinks are pin B, on which the Booth netlist puts
+    # every select and sign line. A sink cell of * is the largest input of the
+    # library, which stands in for the adder until it is drawn. The wire is
+    # that of the sign line A[1] of the routed Booth selection, 17.324 fF in
+    # OpenSTA's report_net with the OpenRCX parasitics of make block.
     variable heaviest_net {
-        sinks       {{dsm_xnor2_2 * 9} {* * 1}}
-        wire_ff     5.0
+        sinks       {{dsm_xnor2_2 B 9} {* * 1}}
+        wire_ff     17.324
         wire_margin 1.5
     }
 
@@ -32,7 +34,7 @@ namespace eval char {
     variable unit_cell      dsm_inv_2
     variable unit_pin       A
     variable fanout         4
-    variable slew_start     1.5
+    variable slew_start     8
     variable slew_growth    1.25
     variable slew_rounds    3
     variable window_delays  4

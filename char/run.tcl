@@ -4,6 +4,7 @@
 
 namespace eval char {
     variable leakage [dict create]
+    variable slopes  [dict create]
 }
 
 # -----------------------------------------------------------------------------
@@ -335,6 +336,7 @@ proc char::arc_stage {base cells corners references slews loads} {
     }
     set results [settle $jobs [list char::run_round $base]]
 
+    variable slopes
     set tables [dict create]
     foreach job $jobs {
         set label  [dict get $job label]
@@ -343,7 +345,9 @@ proc char::arc_stage {base cells corners references slews loads} {
         lassign [dict get $job arc] pin output
         set fixed [dict create]
         foreach other [cell_outputs $cell] { dict set fixed $other $middle_load }
+        set middle_slew [expr {[llength [dict get $slews [dict get $corner name]]] / 2}]
         set chosen [dict create]
+        set drive  {}
         foreach point [dict get $job points] {
             set case    [dict get $point case]
             set figures [dict get $results $label [dict get $point key]]
@@ -356,7 +360,12 @@ proc char::arc_stage {base cells corners references slews loads} {
                 slew [expr {[dict get $figures slew] * 1e9}] energy $energy \
                 case "[dict get $case input] [condition [dict get $case side]]"]
             dict lappend chosen [list [dict get $case output] [dict get $point i] [dict get $point j]] $entry
+            if {[dict get $point i] == $middle_slew} {
+                lappend drive [list [dict get $case output] [dict get $entry case] \
+                    [dict get $point load] [dict get $entry delay]]
+            }
         }
+        dict set slopes $cell [dict get $corner name] [list $pin $output] [drive_slopes $label $drive]
         set table [dict create]
         dict for {place entries} $chosen {
             set pairs {}

@@ -13,6 +13,8 @@ namespace eval char {
         dsm_xnor2_2 "pass-transistor XNOR"
         dsm_and2_2  "pass-transistor AND"
         dsm_fill_1  "filler, no logic"
+        dsm_buf_4   "drive-4 buffer"
+        dsm_xor2_2  "XNOR core and output inverter XOR"
     }
 }
 

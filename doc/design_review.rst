@@ -10,7 +10,7 @@ dsm Library: Design Review Findings
 ========
 
 This table carries every finding of the Design Review of the dsm Architecture,
-sections 2 and 4, and every hazard of its section 3, in the library's own terms. Each row
+sections 2, 4 and 5, and every hazard of its section 3, in the library's own terms. Each row
 gives the failing case, the severity, the fix in the design, and the test or run
 that covers it now. Where the covering part is not built yet, the row names the
 step of the plan (the architecture, section 13) that adds it, and the part stands
@@ -76,14 +76,16 @@ The review's findings are listed below.
        only. Every transient window of the characteriser is a multiple of the
        delay that its reference chain measures at that corner, and an edge that
        has not settled doubles the window, at most three times, before the run
-       fails (``tests/char.test``, window growth). The levels benches of the cells
-       of step 5 come with them, and the study in step 9.
+       fails (``tests/char.test``, window growth). ``bench/buf4_levels.sp`` and
+       ``bench/xor2_levels.sp`` (rows ``buf4_045`` and ``xor2_045``) read
+       operating points too. The full adder's levels bench comes with it in
+       step 6, and the study in step 8.
    * - R5
      - A full adder whose inner nodes are S and CO gives S = CO = 1 for all-zero
        inputs.
      - medium
      - The inner nodes are !S and !CO.
-     - The signoff check ``logic`` on ``dsm_fa_2``, in step 5.
+     - The signoff check ``logic`` on ``dsm_fa_2``, in step 6.
    * - R6
      - A fault build that extracts stops at its own LVS mismatch, and a fault with
        no build leaves the clean GDS in place.
@@ -101,13 +103,13 @@ The review's findings are listed below.
        of the characteriser set gmin to 1e-15. ``tests/liberty.test`` holds the inverter's Liberty
        leakage to the device off currents of the architecture, section 3.2, and
        the signoff check ``arcs`` simulates each leakage state again at 1e-15. The
-       decap and diode benches with their hand checks come in step 6.
+       decap and diode benches with their hand checks come in step 7.
    * - R8
      - Under the template's lvtn, Magic reads an n-diode as the lvt diode, and LVS
        fails against a CDL that names the plain diode.
      - medium
      - The CDL of ``dsm_diode_2`` names ``sky130_fd_pr__diode_pw2nd_05v5_lvt``.
-     - The signoff check ``lvs`` on ``dsm_diode_2``, in step 6. The lvtn band over
+     - The signoff check ``lvs`` on ``dsm_diode_2``, in step 7. The lvtn band over
        the lower half is drawn by the template (``tests/template.test``, hints-1).
    * - R9
      - Select lines drive 9 to 12 inputs, and no check holds the routed nets to the
@@ -159,6 +161,36 @@ The review's findings are listed below.
        The check ``routed`` on the routed block comes with the second part of
        step 4.
 
+   * - D1
+     - A first slew top of 6 reference slews (795 ns at tt) lies below the
+       slowest output slew of a cell at the limit of the drive rule, so every
+       arc runs twice.
+     - medium
+     - The first top is 8 reference slews, and a raise is expected only for a
+       cell that misses the drive rule.
+     - ``make lib`` prints each corner's round with its largest input slew and
+       the slowest output slew there, and the number of rounds it ran. The run
+       of this step ran one round (dsm Library Datasheet, section 4).
+   * - D2
+     - An output inverter on ``dsm_and2_2`` would hold Y within 15 mV of VGND
+       with p3 and p4 removed, so ``and2_swing`` passes and the fault is missed.
+     - medium
+     - ``dsm_xnor2_2`` and ``dsm_and2_2`` meet the drive rule by device widths
+       alone, and their outputs stay the pass nodes.
+     - The row ``and2_swing`` on the resized ``dsm_and2_2``, with the fault
+       ``and2_pullup_removed`` rewritten for its two-finger p3 and p4, which the
+       signoff check ``faults`` catches in ``and2_swing``.
+   * - D3
+     - A side state whose drive misses the rule hides behind a slower state
+       whose table slope passes.
+     - low
+     - The drive ratio is taken for each side state before the slowest is
+       chosen, and the largest is compared.
+     - ``tests/drive.test``, drive-3.3, where the table of the slowest state
+       gives 1.12 and one state 1.4, which fails; drive-3.1 and drive-3.2 give
+       unequal states in both orders.
+
+
 3. Hazards
 ==========
 
@@ -198,12 +230,12 @@ The hazards found by simulation before the review are listed below.
        256), and ``make booth`` runs all 65,536 operand pairs of the gate-level
        Booth selection in Icarus against the model, the directed records of both
        extremes among them. The MAC's own extremes come with its vectors in
-       step 7.
+       step 9.
    * - H4
      - At ss and 0.5 V the cold corner is the slow one.
      - The library datasheet states that the 25 C slow Liberty is not the worst
        timing corner.
-     - The library datasheet, in step 10.
+     - The library datasheet, in step 11.
    * - H5
      - A tie output with no load reads 0 V at DC, so a removed LO contact would
        pass.

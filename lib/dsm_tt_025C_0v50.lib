@@ -28,11 +28,12 @@
  *                 132.53 ns and a delay of 171.91 ns at tt_025C_0v50
  *   loads         geometric, 17.795 fF in the middle (4 dsm_inv_2 inputs of
  *                 4.4486 fF at the typical corner), ratio at least 2 and the top
- *                 at least the heaviest net, 49.279 fF
- *   heaviest net  9 x the largest dsm_xnor2_2 input, 1 x the largest input of the library,
- *                 and 1.5 x 5.0 fF of wire
- *   slews         geometric, the reference slew in the middle and the top at least
- *                 the slowest output slew at the largest load
+ *                 at least the heaviest net, 124.51 fF
+ *   heaviest net  9 x dsm_xnor2_2 B, 1 x the largest input of the library,
+ *                 and 1.5 x 17.324 fF of wire
+ *   slews         geometric, the reference slew in the middle and the top at first
+ *                 8 reference slews, raised while the slowest output slew at the
+ *                 largest load is above it
  *   limits        max_capacitance and max_transition are the table edges
  *
  * Units: ns, fF, fJ for energy per transition, pW.
@@ -58,7 +59,7 @@ library (dsm_tt_025C_0v50) {
   nom_process                   : 1.0;
   nom_temperature               : 25;
   nom_voltage                   : 0.5;
-  default_max_transition        : 3050.1;
+  default_max_transition        : 1613.4;
   default_operating_conditions  : tt_025C_0v50;
 
   operating_conditions (tt_025C_0v50) {
@@ -75,15 +76,15 @@ library (dsm_tt_025C_0v50) {
   lu_table_template (dsm_delay) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
-    index_1 ("5.7590, 27.627, 132.53, 635.80, 3050.1");
-    index_2 ("4.4486, 8.8973, 17.795, 35.589, 71.178");
+    index_1 ("10.887, 37.986, 132.53, 462.42, 1613.4");
+    index_2 ("2.5431, 6.7270, 17.795, 47.071, 124.51");
   }
 
   power_lut_template (dsm_energy) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
-    index_1 ("5.7590, 27.627, 132.53, 635.80, 3050.1");
-    index_2 ("4.4486, 8.8973, 17.795, 35.589, 71.178");
+    index_1 ("10.887, 37.986, 132.53, 462.42, 1613.4");
+    index_2 ("2.5431, 6.7270, 17.795, 47.071, 124.51");
   }
 
   cell (dsm_inv_2) {
@@ -124,8 +125,8 @@ library (dsm_tt_025C_0v50) {
     pin (Y) {
       direction          : output;
       function           : "!A";
-      max_capacitance    : 71.178;
-      max_transition     : 3050.1;
+      max_capacitance    : 124.51;
+      max_transition     : 1613.4;
       related_power_pin  : VPWR;
       related_ground_pin : VGND;
       timing () {
@@ -134,54 +135,54 @@ library (dsm_tt_025C_0v50) {
         timing_type  : combinational;
         cell_rise (dsm_delay) {
           values ( \
-          "63.733, 95.636, 158.83, 284.88, 536.45", \
-          "75.496, 107.69, 171.28, 297.51, 549.17", \
-          "136.48, 168.52, 232.14, 358.76, 611.14", \
-          "381.35, 448.85, 530.98, 657.07, 909.14", \
-          "853.93, 1111.0, 1451.2, 1860.4, 2316.9" );
+          "52.463, 82.857, 161.76, 368.93, 915.57", \
+          "67.338, 97.872, 177.17, 384.88, 931.85", \
+          "122.66, 152.92, 232.14, 440.26, 988.57", \
+          "281.11, 340.30, 427.72, 635.33, 1184.0", \
+          "547.87, 728.18, 993.61, 1320.1, 1868.3" );
         }
         rise_transition (dsm_delay) {
           values ( \
-          "65.097, 107.81, 193.25, 364.14, 705.93", \
-          "65.096, 107.81, 193.25, 364.14, 705.93", \
-          "65.728, 107.82, 193.25, 364.14, 705.93", \
-          "193.41, 205.56, 240.19, 371.70, 705.92", \
-          "744.60, 843.62, 941.17, 1019.7, 1091.8" );
+          "46.807, 86.971, 193.25, 474.41, 1218.1", \
+          "46.808, 86.972, 193.25, 474.41, 1218.1", \
+          "49.624, 86.974, 193.25, 474.41, 1218.1", \
+          "135.53, 147.22, 209.14, 474.41, 1218.1", \
+          "415.84, 473.95, 530.13, 616.28, 1220.5" );
         }
         cell_fall (dsm_delay) {
           values ( \
-          "10.303, 13.920, 21.094, 35.400, 63.477", \
-          "25.691, 29.280, 36.407, 50.531, 78.590", \
-          "90.509, 98.926, 109.02, 123.44, 151.92", \
-          "296.49, 336.49, 384.31, 437.62, 494.58", \
-          "839.45, 1004.6, 1213.4, 1455.2, 1718.7" );
+          "12.518, 15.792, 24.632, 48.014, 108.21", \
+          "31.253, 34.718, 43.586, 66.906, 127.46", \
+          "85.129, 95.325, 109.02, 132.65, 194.44", \
+          "216.81, 252.15, 299.70, 355.21, 423.38", \
+          "502.36, 615.20, 773.66, 962.44, 1167.5" );
         }
         fall_transition (dsm_delay) {
           values ( \
-          "8.1305, 13.419, 24.049, 45.297, 87.805", \
-          "8.4174, 13.473, 24.054, 45.339, 87.781", \
-          "25.910, 27.131, 31.209, 47.139, 87.849", \
-          "127.29, 131.67, 135.66, 139.33, 144.81", \
-          "543.49, 585.69, 622.97, 650.03, 667.71" );
+          "5.8642, 10.880, 24.064, 58.960, 151.45", \
+          "7.4540, 11.366, 24.090, 59.033, 151.46", \
+          "25.091, 26.658, 31.209, 59.632, 151.49", \
+          "90.292, 94.515, 98.805, 103.34, 160.28", \
+          "296.60, 319.73, 339.67, 352.85, 362.16" );
         }
       }
       internal_power () {
         related_pin : "A";
         rise_power (dsm_energy) {
           values ( \
-          "0.92159, 0.92479, 0.93375, 0.93622, 0.93522", \
-          "0.89116, 0.90397, 0.91531, 0.92418, 0.92612", \
-          "0.85723, 0.86895, 0.88271, 0.89728, 0.90977", \
-          "0.85387, 0.85590, 0.86104, 0.86881, 0.87870", \
-          "1.0476, 1.0166, 0.98126, 0.94673, 0.91769" );
+          "0.90363, 0.91441, 0.92698, 0.93468, 0.93426", \
+          "0.87462, 0.89141, 0.91032, 0.92037, 0.90805", \
+          "0.84972, 0.86392, 0.88271, 0.90261, 0.91614", \
+          "0.84605, 0.85118, 0.86179, 0.87674, 0.89357", \
+          "0.92611, 0.90960, 0.89212, 0.88077, 0.87975" );
         }
         fall_power (dsm_energy) {
           values ( \
-          "-0.089002, -0.087838, -0.084594, -0.083664, -0.081395", \
-          "-0.10719, -0.098242, -0.091754, -0.087292, -0.084989", \
-          "-0.14236, -0.12884, -0.11382, -0.10148, -0.093138", \
-          "-0.14502, -0.14293, -0.13690, -0.12634, -0.11346", \
-          "0.084799, 0.052437, 0.013989, -0.024592, -0.056273" );
+          "-0.098320, -0.091602, -0.086371, -0.084053, -0.081663", \
+          "-0.12252, -0.10688, -0.094380, -0.087928, -0.085235", \
+          "-0.15141, -0.13424, -0.11382, -0.097677, -0.088893", \
+          "-0.15498, -0.14938, -0.13644, -0.11722, -0.10007", \
+          "-0.056216, -0.075045, -0.095593, -0.10764, -0.10573" );
         }
       }
     }
@@ -241,8 +242,8 @@ library (dsm_tt_025C_0v50) {
   }
 
   cell (dsm_xnor2_2) {
-    area : 17.5168;
-    cell_leakage_power : 4.2693;
+    area : 47.5456;
+    cell_leakage_power : 16.933;
     pg_pin (VPWR) {
       pg_type      : primary_power;
       voltage_name : VPWR;
@@ -261,41 +262,41 @@ library (dsm_tt_025C_0v50) {
     }
     leakage_power () {
       when  : "!A&!B";
-      value : 3.7385;
+      value : 15.941;
     }
     leakage_power () {
       when  : "!A&B";
-      value : 3.7384;
+      value : 15.940;
     }
     leakage_power () {
       when  : "A&!B";
-      value : 4.8005;
+      value : 17.926;
     }
     leakage_power () {
       when  : "A&B";
-      value : 4.7999;
+      value : 17.924;
     }
     pin (A) {
       direction          : input;
-      capacitance        : 4.1478;
-      rise_capacitance   : 4.1507;
-      fall_capacitance   : 4.1449;
+      capacitance        : 13.579;
+      rise_capacitance   : 13.581;
+      fall_capacitance   : 13.576;
       related_power_pin  : VPWR;
       related_ground_pin : VGND;
     }
     pin (B) {
       direction          : input;
-      capacitance        : 2.4137;
-      rise_capacitance   : 2.4141;
-      fall_capacitance   : 2.4134;
+      capacitance        : 9.4387;
+      rise_capacitance   : 9.4410;
+      fall_capacitance   : 9.4363;
       related_power_pin  : VPWR;
       related_ground_pin : VGND;
     }
     pin (Y) {
       direction          : output;
       function           : "!(A^B)";
-      max_capacitance    : 71.178;
-      max_transition     : 3050.1;
+      max_capacitance    : 124.51;
+      max_transition     : 1613.4;
       related_power_pin  : VPWR;
       related_ground_pin : VGND;
       timing () {
@@ -304,54 +305,54 @@ library (dsm_tt_025C_0v50) {
         timing_type  : combinational;
         cell_rise (dsm_delay) {
           values ( \
-          "149.43, 256.49, 476.97, 900.55, 1737.7", \
-          "165.99, 268.89, 488.30, 911.26, 1747.2", \
-          "231.03, 333.15, 544.16, 968.54, 1805.8", \
-          "486.69, 592.95, 808.33, 1234.9, 2073.1", \
-          "1216.7, 1470.2, 1901.7, 2384.0, 3096.3" );
+          "93.411, 113.41, 169.54, 348.86, 767.25", \
+          "112.35, 133.07, 188.01, 361.73, 781.30", \
+          "162.51, 182.97, 238.32, 409.49, 832.39", \
+          "345.15, 363.30, 414.21, 581.42, 1010.6", \
+          "807.88, 829.22, 883.86, 1154.0, 1561.8" );
         }
         rise_transition (dsm_delay) {
           values ( \
-          "202.63, 344.35, 649.63, 1246.8, 2440.0", \
-          "202.70, 351.30, 649.62, 1246.8, 2440.0", \
-          "202.16, 351.21, 649.45, 1246.8, 2440.0", \
-          "201.24, 351.18, 647.45, 1246.8, 2440.0", \
-          "247.37, 1063.5, 1186.0, 1577.6, 2593.0" );
+          "115.50, 151.16, 208.95, 459.18, 1113.3", \
+          "115.59, 151.67, 245.48, 459.06, 1113.1", \
+          "103.98, 140.01, 235.73, 458.68, 1111.9", \
+          "105.20, 136.35, 224.48, 457.21, 1107.9", \
+          "162.64, 182.81, 251.26, 658.84, 1127.6" );
         }
         cell_fall (dsm_delay) {
           values ( \
-          "153.06, 183.07, 247.59, 384.00, 664.97", \
-          "164.61, 194.75, 259.45, 395.89, 676.86", \
-          "225.64, 256.01, 321.00, 457.72, 739.06", \
-          "519.19, 550.33, 615.81, 752.90, 1034.1", \
-          "1414.1, 1602.7, 1845.7, 2140.7, 2484.3" );
+          "160.21, 165.95, 177.38, 200.12, 259.24", \
+          "174.94, 180.75, 192.31, 215.30, 274.61", \
+          "230.17, 235.93, 247.49, 270.69, 331.14", \
+          "426.62, 432.46, 444.09, 467.43, 528.47", \
+          "952.83, 967.34, 993.45, 1033.1, 1099.8" );
         }
         fall_transition (dsm_delay) {
           values ( \
-          "87.322, 129.07, 229.70, 438.29, 856.28", \
-          "86.958, 128.94, 229.69, 438.29, 856.29", \
-          "85.933, 128.61, 229.65, 438.29, 856.29", \
-          "92.814, 131.73, 230.30, 438.28, 856.28", \
-          "671.24, 777.00, 922.29, 1050.9, 1228.3" );
+          "82.784, 79.516, 76.128, 90.387, 170.39", \
+          "82.053, 78.604, 75.372, 90.243, 170.40", \
+          "81.456, 77.683, 74.347, 89.532, 170.37", \
+          "81.153, 76.852, 73.206, 89.069, 170.37", \
+          "173.25, 166.85, 155.57, 149.31, 196.19" );
         }
       }
       internal_power () {
         related_pin : "A";
         rise_power (dsm_energy) {
           values ( \
-          "0.29287, 1.0728, 1.0618, 1.0780, 1.0860", \
-          "0.29858, 0.29061, 1.0423, 1.0582, 1.0709", \
-          "0.28216, 0.27688, 1.0224, 1.0381, 1.0421", \
-          "0.28525, 0.27896, 1.0200, 1.0348, 1.0468", \
-          "0.44125, 1.1437, 1.1328, 1.1224, 0.94369" );
+          "2.4227, 2.3540, 3.7742, 3.7955, 3.8100", \
+          "2.5791, 2.5454, 2.4760, 3.7268, 3.7391", \
+          "2.7871, 2.7562, 2.6862, 3.6333, 3.6917", \
+          "3.0755, 3.0430, 2.9692, 3.5621, 3.6103", \
+          "3.6282, 3.5924, 3.5126, 3.6745, 3.6568" );
         }
         fall_power (dsm_energy) {
           values ( \
-          "1.2987, 1.2763, 1.2546, 1.2331, 1.2143", \
-          "1.2880, 1.2654, 1.2402, 1.2178, 1.1993", \
-          "1.3042, 1.2798, 1.2498, 1.2198, 1.1953", \
-          "1.3964, 1.3691, 1.3321, 1.2889, 1.2455", \
-          "0.36767, 0.35695, 0.34687, 0.33958, 0.33568" );
+          "4.5992, 4.5401, 4.4342, 4.2649, 4.0829", \
+          "4.6950, 4.6366, 4.5154, 4.3181, 4.0807", \
+          "4.8485, 4.7974, 4.6875, 4.4912, 4.2307", \
+          "5.2097, 5.1616, 5.0551, 4.8567, 4.5643", \
+          "5.8396, 5.7903, 5.6825, 5.4783, 5.1567" );
         }
       }
       timing () {
@@ -360,62 +361,62 @@ library (dsm_tt_025C_0v50) {
         timing_type  : combinational;
         cell_rise (dsm_delay) {
           values ( \
-          "284.69, 384.43, 586.61, 995.08, 1817.1", \
-          "296.98, 396.79, 599.06, 1006.7, 1827.5", \
-          "357.96, 457.91, 660.37, 1068.9, 1890.6", \
-          "652.29, 750.92, 952.32, 1361.1, 2184.5", \
-          "1739.8, 1952.7, 2263.3, 2715.5, 3550.8" );
+          "206.84, 230.42, 287.37, 434.95, 829.78", \
+          "221.86, 245.60, 302.75, 450.72, 845.78", \
+          "276.69, 300.45, 357.70, 505.98, 902.33", \
+          "471.08, 495.02, 552.23, 700.55, 1097.4", \
+          "1033.0, 1089.0, 1189.3, 1366.9, 1770.0" );
         }
         rise_transition (dsm_delay) {
           values ( \
-          "273.23, 396.00, 659.71, 1247.2, 2440.0", \
-          "273.26, 396.01, 659.69, 1247.2, 2440.0", \
-          "273.48, 396.19, 659.79, 1247.2, 2440.0", \
-          "318.60, 421.45, 668.46, 1247.4, 2440.0", \
-          "1038.5, 1094.1, 1181.9, 1473.1, 2455.0" );
+          "199.01, 230.59, 315.11, 542.96, 1156.9", \
+          "199.02, 230.61, 315.11, 543.01, 1156.9", \
+          "198.90, 230.54, 315.09, 542.95, 1156.9", \
+          "226.20, 251.28, 324.61, 543.80, 1156.9", \
+          "566.96, 581.62, 615.31, 731.47, 1212.0" );
         }
         cell_fall (dsm_delay) {
           values ( \
-          "213.69, 249.22, 320.55, 463.77, 750.39", \
-          "225.67, 261.24, 332.61, 475.71, 762.20", \
-          "286.53, 322.10, 393.52, 536.81, 823.66", \
-          "583.85, 619.04, 690.13, 833.31, 1120.2", \
-          "1471.0, 1570.8, 1765.8, 2037.9, 2409.1" );
+          "169.98, 174.68, 185.95, 212.70, 280.71", \
+          "184.78, 189.57, 200.89, 227.80, 295.93", \
+          "239.74, 244.53, 255.90, 282.98, 352.09", \
+          "435.60, 440.40, 451.77, 478.90, 548.25", \
+          "962.28, 971.67, 991.37, 1027.8, 1142.3" );
         }
         fall_transition (dsm_delay) {
           values ( \
-          "75.160, 125.50, 229.03, 437.84, 855.82", \
-          "75.161, 125.50, 229.02, 437.84, 855.82", \
-          "75.186, 125.51, 229.02, 437.83, 855.83", \
-          "75.857, 125.78, 229.06, 437.83, 855.83", \
-          "194.87, 743.61, 772.33, 803.85, 1046.1" );
+          "23.113, 27.203, 38.795, 71.336, 162.68", \
+          "23.166, 27.181, 38.749, 71.328, 162.68", \
+          "23.201, 27.283, 38.772, 71.344, 162.70", \
+          "23.631, 27.688, 39.071, 71.506, 162.70", \
+          "86.010, 79.783, 75.993, 96.146, 347.69" );
         }
       }
       internal_power () {
         related_pin : "B";
         rise_power (dsm_energy) {
           values ( \
-          "1.3942, 1.3921, 1.3559, 1.3985, 1.4024", \
-          "1.3852, 1.3851, 1.3493, 1.3897, 1.3960", \
-          "1.3716, 1.3740, 1.3483, 1.3844, 1.3883", \
-          "1.3541, 1.3583, 1.3549, 1.3797, 1.3882", \
-          "1.4218, 1.4114, 1.3985, 1.3746, 1.4062" );
+          "6.1921, 6.1861, 6.1889, 6.1867, 6.1758", \
+          "6.1438, 6.1480, 6.1547, 6.1551, 6.1188", \
+          "6.0838, 6.0890, 6.0994, 6.1154, 6.1245", \
+          "6.0259, 6.0325, 6.0460, 6.0617, 6.0865", \
+          "6.1020, 6.0954, 6.0838, 6.0667, 6.0481" );
         }
         fall_power (dsm_energy) {
           values ( \
-          "1.4808, 1.4846, 1.4899, 1.4906, 1.4898", \
-          "1.4686, 1.4739, 1.4771, 1.4784, 1.4783", \
-          "1.4479, 1.4541, 1.4587, 1.4604, 1.4603", \
-          "1.4208, 1.4287, 1.4369, 1.4440, 1.4482", \
-          "1.4978, 0.93689, 0.92696, 0.91880, 0.91167" );
+          "5.6259, 5.6277, 5.6419, 5.6444, 5.6210", \
+          "5.5673, 5.5764, 5.5886, 5.5910, 5.5665", \
+          "5.4969, 5.5062, 5.5201, 5.5279, 5.5197", \
+          "5.4189, 5.4285, 5.4474, 5.4683, 5.4704", \
+          "5.5163, 5.5246, 5.5399, 5.5614, 3.8650" );
         }
       }
     }
   }
 
   cell (dsm_and2_2) {
-    area : 22.5216;
-    cell_leakage_power : 5.0847;
+    area : 27.5264;
+    cell_leakage_power : 7.2861;
     pg_pin (VPWR) {
       pg_type      : primary_power;
       voltage_name : VPWR;
@@ -434,41 +435,41 @@ library (dsm_tt_025C_0v50) {
     }
     leakage_power () {
       when  : "!A&!B";
-      value : 2.9727;
+      value : 3.7818;
     }
     leakage_power () {
       when  : "!A&B";
-      value : 5.0483;
+      value : 7.8370;
     }
     leakage_power () {
       when  : "A&!B";
-      value : 7.4035;
+      value : 11.611;
     }
     leakage_power () {
       when  : "A&B";
-      value : 4.9144;
+      value : 5.9150;
     }
     pin (A) {
       direction          : input;
-      capacitance        : 4.4005;
-      rise_capacitance   : 4.4007;
-      fall_capacitance   : 4.4002;
+      capacitance        : 3.5638;
+      rise_capacitance   : 3.5610;
+      fall_capacitance   : 3.5666;
       related_power_pin  : VPWR;
       related_ground_pin : VGND;
     }
     pin (B) {
       direction          : input;
-      capacitance        : 2.6478;
-      rise_capacitance   : 2.6457;
-      fall_capacitance   : 2.6499;
+      capacitance        : 2.5637;
+      rise_capacitance   : 2.5647;
+      fall_capacitance   : 2.5626;
       related_power_pin  : VPWR;
       related_ground_pin : VGND;
     }
     pin (Y) {
       direction          : output;
       function           : "A&B";
-      max_capacitance    : 71.178;
-      max_transition     : 3050.1;
+      max_capacitance    : 124.51;
+      max_transition     : 1613.4;
       related_power_pin  : VPWR;
       related_ground_pin : VGND;
       timing () {
@@ -477,54 +478,54 @@ library (dsm_tt_025C_0v50) {
         timing_type  : combinational;
         cell_rise (dsm_delay) {
           values ( \
-          "110.88, 163.13, 269.70, 486.06, 921.28", \
-          "126.34, 178.82, 285.74, 502.01, 937.10", \
-          "197.75, 249.84, 356.26, 572.15, 1007.0", \
-          "471.80, 528.73, 643.24, 866.97, 1303.7", \
-          "1250.4, 1315.8, 1440.0, 1689.2, 2188.5" );
+          "97.734, 124.60, 197.90, 395.26, 919.95", \
+          "116.46, 143.42, 216.70, 414.32, 939.58", \
+          "181.48, 208.19, 281.04, 478.17, 1004.0", \
+          "388.33, 415.66, 489.20, 685.39, 1208.7", \
+          "911.31, 941.74, 1020.4, 1230.9, 1784.4" );
         }
         rise_transition (dsm_delay) {
           values ( \
-          "136.79, 221.20, 390.06, 727.52, 1402.3", \
-          "136.77, 221.17, 390.05, 727.52, 1402.3", \
-          "137.00, 221.34, 390.09, 727.52, 1402.3", \
-          "138.48, 222.96, 391.44, 727.52, 1402.3", \
-          "188.06, 252.41, 406.63, 740.95, 1420.3" );
+          "79.899, 121.11, 231.05, 521.99, 1290.7", \
+          "79.954, 121.15, 231.06, 522.00, 1290.7", \
+          "80.240, 121.36, 231.18, 522.01, 1290.7", \
+          "80.735, 121.86, 231.40, 521.98, 1290.7", \
+          "98.632, 133.97, 237.29, 525.94, 1293.0" );
         }
         cell_fall (dsm_delay) {
           values ( \
-          "172.50, 195.07, 241.61, 338.18, 535.86", \
-          "183.98, 206.66, 253.35, 349.92, 547.55", \
-          "244.84, 267.64, 314.57, 411.46, 609.47", \
-          "542.53, 565.65, 612.95, 710.21, 908.58", \
-          "1373.5, 1412.1, 1472.2, 1578.8, 1788.4" );
+          "208.30, 216.88, 232.91, 263.52, 335.14", \
+          "223.29, 231.95, 248.03, 278.80, 350.55", \
+          "278.34, 286.94, 303.04, 333.97, 406.66", \
+          "474.29, 483.01, 499.21, 530.39, 603.04", \
+          "1068.3, 1084.9, 1112.4, 1153.9, 1231.4" );
         }
         fall_transition (dsm_delay) {
           values ( \
-          "81.654, 115.32, 189.20, 342.18, 649.51", \
-          "81.547, 115.26, 189.18, 342.18, 649.50", \
-          "81.332, 115.10, 189.12, 342.17, 649.50", \
-          "85.099, 116.87, 189.51, 342.17, 649.48", \
-          "194.00, 206.56, 253.57, 382.64, 676.91" );
+          "57.917, 59.962, 67.670, 98.229, 199.28", \
+          "57.953, 59.971, 67.611, 98.250, 199.27", \
+          "57.903, 59.916, 67.519, 98.164, 199.18", \
+          "57.226, 59.314, 67.130, 98.064, 199.31", \
+          "115.72, 114.58, 114.17, 130.08, 213.93" );
         }
       }
       internal_power () {
         related_pin : "A";
         rise_power (dsm_energy) {
           values ( \
-          "0.70702, 0.68210, 0.67307, 0.66138, 0.62825", \
-          "0.70865, 0.69969, 0.68674, 0.66320, 0.63552", \
-          "0.68791, 0.68309, 0.67471, 0.66357, 0.64119", \
-          "0.68176, 0.67607, 0.66889, 0.65895, 0.64467", \
-          "0.82577, 0.81649, 0.80504, 0.79214, 0.77880" );
+          "1.8290, 1.8174, 1.8131, 1.7997, 1.7450", \
+          "1.8222, 1.8177, 1.8104, 1.7919, 1.7254", \
+          "1.8133, 1.8090, 1.8004, 1.7852, 1.7929", \
+          "1.8109, 1.8061, 1.7982, 1.7873, 1.7806", \
+          "1.8629, 1.8565, 1.8457, 1.8319, 1.8136" );
         }
         fall_power (dsm_energy) {
           values ( \
-          "1.6641, 1.6400, 1.6137, 1.5874, 1.5640", \
-          "1.6541, 1.6305, 1.6013, 1.5735, 1.5498", \
-          "1.6667, 1.6449, 1.6159, 1.5829, 1.5519", \
-          "1.7607, 1.7386, 1.7067, 1.6661, 1.6215", \
-          "2.0441, 2.0193, 1.9826, 1.9332, 1.8729" );
+          "2.5037, 2.4829, 2.4497, 2.4052, 2.3700", \
+          "2.4939, 2.4760, 2.4425, 2.3965, 2.3538", \
+          "2.5007, 2.4836, 2.4521, 2.4066, 2.3636", \
+          "2.5924, 2.5761, 2.5430, 2.4895, 2.4218", \
+          "2.8099, 2.7894, 2.7472, 2.6790, 2.5870" );
         }
       }
       timing () {
@@ -533,54 +534,54 @@ library (dsm_tt_025C_0v50) {
         timing_type  : combinational;
         cell_rise (dsm_delay) {
           values ( \
-          "126.55, 182.92, 294.23, 514.87, 953.34", \
-          "141.76, 198.18, 309.59, 530.20, 969.08", \
-          "212.94, 269.45, 381.04, 601.94, 1041.0", \
-          "493.88, 550.45, 662.39, 883.84, 1323.4", \
-          "1355.8, 1420.1, 1530.4, 1749.8, 2191.5" );
+          "102.51, 131.85, 209.22, 410.60, 938.38", \
+          "121.06, 150.45, 227.83, 429.50, 958.12", \
+          "185.31, 214.68, 292.13, 494.14, 1023.6", \
+          "389.95, 418.92, 496.27, 698.42, 1228.5", \
+          "924.52, 954.54, 1029.3, 1229.1, 1759.0" );
         }
         rise_transition (dsm_delay) {
           values ( \
-          "135.26, 220.21, 389.62, 727.50, 1402.3", \
-          "135.26, 220.21, 389.62, 727.51, 1402.3", \
-          "135.26, 220.20, 389.62, 727.51, 1402.3", \
-          "135.96, 220.44, 389.61, 727.51, 1402.3", \
-          "218.90, 274.83, 414.78, 734.46, 1403.7" );
+          "78.445, 120.25, 230.64, 521.96, 1290.7", \
+          "78.445, 120.25, 230.64, 521.96, 1290.7", \
+          "78.442, 120.26, 230.63, 521.95, 1290.7", \
+          "78.669, 120.28, 230.58, 521.93, 1290.7", \
+          "114.00, 143.28, 238.90, 523.29, 1290.9" );
         }
         cell_fall (dsm_delay) {
           values ( \
-          "236.09, 254.28, 287.36, 351.75, 479.66", \
-          "247.77, 265.98, 299.14, 363.39, 491.20", \
-          "308.03, 326.25, 359.45, 423.87, 552.04", \
-          "606.63, 624.87, 658.14, 722.69, 850.91", \
-          "1601.6, 1640.2, 1693.1, 1769.9, 1902.0" );
+          "260.13, 271.61, 291.25, 324.42, 392.72", \
+          "275.02, 286.57, 306.26, 339.61, 408.00", \
+          "329.58, 341.13, 360.85, 394.27, 463.67", \
+          "524.80, 536.36, 556.15, 589.49, 659.19", \
+          "1155.8, 1174.5, 1204.1, 1246.5, 1320.2" );
         }
         fall_transition (dsm_delay) {
           values ( \
-          "47.494, 66.939, 108.54, 196.10, 374.57", \
-          "47.476, 66.940, 108.53, 196.10, 374.57", \
-          "47.537, 66.955, 108.55, 196.10, 374.57", \
-          "47.940, 67.225, 108.64, 196.11, 374.59", \
-          "118.57, 133.81, 162.36, 228.79, 389.06" );
+          "54.193, 56.493, 63.453, 90.776, 179.04", \
+          "54.188, 56.494, 63.433, 90.790, 179.05", \
+          "54.212, 56.540, 63.513, 90.805, 179.01", \
+          "54.500, 56.870, 63.793, 90.860, 179.07", \
+          "97.677, 95.138, 94.260, 111.28, 187.24" );
         }
       }
       internal_power () {
         related_pin : "B";
         rise_power (dsm_energy) {
           values ( \
-          "1.3690, 1.3632, 1.3692, 1.3632, 1.3612", \
-          "1.3569, 1.3583, 1.3582, 1.3608, 1.3537", \
-          "1.3151, 1.3187, 1.3220, 1.3240, 1.3201", \
-          "1.2782, 1.2827, 1.2878, 1.2928, 1.2933", \
-          "1.3791, 1.3785, 1.3743, 1.3745, 1.3773" );
+          "2.2125, 2.2201, 2.2373, 2.2393, 2.2612", \
+          "2.1979, 2.2078, 2.2215, 2.2259, 2.2129", \
+          "2.1528, 2.1628, 2.1790, 2.1925, 2.1943", \
+          "2.1034, 2.1129, 2.1280, 2.1439, 2.1511", \
+          "2.1208, 2.1244, 2.1318, 2.1410, 2.1570" );
         }
         fall_power (dsm_energy) {
           values ( \
-          "1.7343, 1.7397, 1.7461, 1.7485, 1.7479", \
-          "1.7188, 1.7254, 1.7307, 1.7337, 1.7349", \
-          "1.6935, 1.6999, 1.7058, 1.7095, 1.7105", \
-          "1.6628, 1.6673, 1.6737, 1.6786, 1.6865", \
-          "1.7493, 1.7503, 1.7527, 1.7564, 1.7618" );
+          "2.2941, 2.3091, 2.3349, 2.3574, 2.3650", \
+          "2.2806, 2.2972, 2.3227, 2.3446, 2.3458", \
+          "2.2619, 2.2775, 2.3016, 2.3250, 2.3347", \
+          "2.2382, 2.2492, 2.2675, 2.2896, 2.3052", \
+          "2.2511, 2.2545, 2.2620, 2.2793, 2.3008" );
         }
       }
     }
@@ -603,6 +604,280 @@ library (dsm_tt_025C_0v50) {
     pg_pin (VNB) {
       pg_type      : pwell;
       voltage_name : VNB;
+    }
+  }
+
+  cell (dsm_buf_4) {
+    area : 15.0144;
+    cell_leakage_power : 5.8731;
+    pg_pin (VPWR) {
+      pg_type      : primary_power;
+      voltage_name : VPWR;
+    }
+    pg_pin (VGND) {
+      pg_type      : primary_ground;
+      voltage_name : VGND;
+    }
+    pg_pin (VPB) {
+      pg_type      : nwell;
+      voltage_name : VPB;
+    }
+    pg_pin (VNB) {
+      pg_type      : pwell;
+      voltage_name : VNB;
+    }
+    leakage_power () {
+      when  : "!A";
+      value : 6.1227;
+    }
+    leakage_power () {
+      when  : "A";
+      value : 5.6234;
+    }
+    pin (A) {
+      direction          : input;
+      capacitance        : 3.0036;
+      rise_capacitance   : 3.0031;
+      fall_capacitance   : 3.0041;
+      related_power_pin  : VPWR;
+      related_ground_pin : VGND;
+    }
+    pin (Y) {
+      direction          : output;
+      function           : "A";
+      max_capacitance    : 124.51;
+      max_transition     : 1613.4;
+      related_power_pin  : VPWR;
+      related_ground_pin : VGND;
+      timing () {
+        related_pin  : "A";
+        timing_sense : positive_unate;
+        timing_type  : combinational;
+        cell_rise (dsm_delay) {
+          values ( \
+          "77.474, 93.176, 133.49, 237.81, 510.10", \
+          "96.189, 111.95, 152.14, 256.48, 530.04", \
+          "160.86, 176.49, 216.61, 321.14, 595.87", \
+          "375.26, 390.52, 430.18, 534.50, 809.36", \
+          "942.01, 964.28, 1007.5, 1110.4, 1382.0" );
+        }
+        rise_transition (dsm_delay) {
+          values ( \
+          "36.404, 56.456, 109.52, 250.07, 621.94", \
+          "36.401, 56.455, 109.53, 250.08, 621.94", \
+          "36.410, 56.466, 109.53, 250.07, 621.93", \
+          "38.136, 57.121, 109.62, 250.07, 621.93", \
+          "83.196, 92.539, 129.26, 257.18, 623.44" );
+        }
+        cell_fall (dsm_delay) {
+          values ( \
+          "156.01, 163.87, 176.68, 196.08, 230.70", \
+          "171.78, 179.70, 192.56, 212.09, 246.87", \
+          "227.78, 235.69, 248.56, 268.29, 304.06", \
+          "424.89, 432.93, 445.99, 465.93, 502.12", \
+          "937.55, 960.10, 993.81, 1036.1, 1089.0" );
+        }
+        fall_transition (dsm_delay) {
+          values ( \
+          "37.578, 40.291, 45.681, 59.155, 99.820", \
+          "37.578, 40.306, 45.708, 59.081, 99.792", \
+          "37.622, 40.348, 45.803, 59.173, 99.774", \
+          "38.673, 41.255, 46.420, 59.531, 99.742", \
+          "118.72, 119.14, 119.19, 121.90, 143.29" );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (dsm_energy) {
+          values ( \
+          "1.6820, 1.7109, 1.7523, 1.7872, 1.8240", \
+          "1.6701, 1.6988, 1.7327, 1.7592, 1.8020", \
+          "1.6206, 1.6446, 1.6738, 1.7119, 1.7367", \
+          "1.5589, 1.5790, 1.6074, 1.6404, 1.6757", \
+          "1.5793, 1.5875, 1.6071, 1.6336, 1.6607" );
+        }
+        fall_power (dsm_energy) {
+          values ( \
+          "2.5729, 2.6001, 2.6442, 2.6806, 2.6918", \
+          "2.5590, 2.5883, 2.6306, 2.6640, 2.6646", \
+          "2.5373, 2.5631, 2.5987, 2.6335, 2.6553", \
+          "2.5005, 2.5184, 2.5467, 2.5818, 2.6151", \
+          "2.5726, 2.5705, 2.5755, 2.5931, 2.6218" );
+        }
+      }
+    }
+  }
+
+  cell (dsm_xor2_2) {
+    area : 22.5216;
+    cell_leakage_power : 6.0817;
+    pg_pin (VPWR) {
+      pg_type      : primary_power;
+      voltage_name : VPWR;
+    }
+    pg_pin (VGND) {
+      pg_type      : primary_ground;
+      voltage_name : VGND;
+    }
+    pg_pin (VPB) {
+      pg_type      : nwell;
+      voltage_name : VPB;
+    }
+    pg_pin (VNB) {
+      pg_type      : pwell;
+      voltage_name : VNB;
+    }
+    leakage_power () {
+      when  : "!A&!B";
+      value : 6.6134;
+    }
+    leakage_power () {
+      when  : "!A&B";
+      value : 4.4883;
+    }
+    leakage_power () {
+      when  : "A&!B";
+      value : 5.5504;
+    }
+    leakage_power () {
+      when  : "A&B";
+      value : 7.6747;
+    }
+    pin (A) {
+      direction          : input;
+      capacitance        : 4.0906;
+      rise_capacitance   : 4.0930;
+      fall_capacitance   : 4.0883;
+      related_power_pin  : VPWR;
+      related_ground_pin : VGND;
+    }
+    pin (B) {
+      direction          : input;
+      capacitance        : 2.4608;
+      rise_capacitance   : 2.4607;
+      fall_capacitance   : 2.4609;
+      related_power_pin  : VPWR;
+      related_ground_pin : VGND;
+    }
+    pin (Y) {
+      direction          : output;
+      function           : "A^B";
+      max_capacitance    : 124.51;
+      max_transition     : 1613.4;
+      related_power_pin  : VPWR;
+      related_ground_pin : VGND;
+      timing () {
+        related_pin  : "A";
+        timing_sense : non_unate;
+        timing_type  : combinational;
+        cell_rise (dsm_delay) {
+          values ( \
+          "240.57, 271.10, 350.12, 557.72, 1105.2", \
+          "255.37, 285.98, 365.06, 572.84, 1120.5", \
+          "310.69, 341.33, 420.44, 628.36, 1176.9", \
+          "507.20, 537.87, 617.03, 824.78, 1373.2", \
+          "1098.7, 1136.3, 1215.7, 1421.0, 1967.8" );
+        }
+        rise_transition (dsm_delay) {
+          values ( \
+          "53.855, 92.580, 198.24, 479.31, 1223.1", \
+          "53.852, 92.583, 198.24, 479.31, 1223.1", \
+          "53.857, 92.586, 198.24, 479.32, 1223.1", \
+          "53.833, 92.601, 198.25, 479.32, 1223.1", \
+          "96.941, 118.28, 206.26, 480.43, 1223.2" );
+        }
+        cell_fall (dsm_delay) {
+          values ( \
+          "254.61, 270.85, 295.17, 332.42, 400.35", \
+          "272.86, 289.36, 313.80, 351.40, 421.06", \
+          "331.87, 348.39, 372.89, 410.89, 482.60", \
+          "508.10, 524.61, 549.13, 587.18, 658.92", \
+          "981.43, 1012.5, 1053.3, 1104.1, 1182.9" );
+        }
+        fall_transition (dsm_delay) {
+          values ( \
+          "56.770, 61.472, 72.406, 101.83, 186.09", \
+          "56.770, 61.485, 72.423, 101.94, 186.16", \
+          "56.765, 61.502, 72.446, 101.96, 186.20", \
+          "56.755, 61.576, 72.577, 102.06, 186.22", \
+          "114.75, 115.45, 117.30, 133.58, 203.56" );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (dsm_energy) {
+          values ( \
+          "2.0944, 2.1017, 2.1138, 2.1266, 2.1376", \
+          "2.0886, 2.0984, 2.1094, 2.1207, 2.1203", \
+          "2.1074, 2.1175, 2.1288, 2.1419, 2.1547", \
+          "2.1743, 2.1855, 2.1966, 2.2069, 2.2194", \
+          "1.1648, 1.1717, 1.1832, 1.1972, 1.2114" );
+        }
+        fall_power (dsm_energy) {
+          values ( \
+          "1.2749, 1.2839, 1.3078, 1.3208, 1.3013", \
+          "1.2723, 1.2878, 1.3040, 1.3128, 1.2959", \
+          "1.2589, 1.2741, 1.2955, 1.3100, 1.3146", \
+          "1.2580, 1.2720, 1.2893, 1.3050, 1.3156", \
+          "1.9479, 1.9492, 1.9561, 1.9687, 1.9837" );
+        }
+      }
+      timing () {
+        related_pin  : "B";
+        timing_sense : non_unate;
+        timing_type  : combinational;
+        cell_rise (dsm_delay) {
+          values ( \
+          "315.75, 346.53, 425.93, 634.00, 1181.9", \
+          "330.80, 361.63, 441.08, 649.30, 1197.4", \
+          "385.73, 416.60, 496.12, 704.49, 1253.5", \
+          "581.31, 612.25, 691.79, 900.14, 1449.5", \
+          "1156.9, 1187.6, 1267.0, 1475.2, 2024.6" );
+        }
+        rise_transition (dsm_delay) {
+          values ( \
+          "54.056, 92.751, 198.38, 479.44, 1223.2", \
+          "54.061, 92.752, 198.38, 479.44, 1223.2", \
+          "54.073, 92.754, 198.38, 479.44, 1223.2", \
+          "54.064, 92.768, 198.38, 479.44, 1223.2", \
+          "55.414, 93.322, 198.50, 479.45, 1223.2" );
+        }
+        cell_fall (dsm_delay) {
+          values ( \
+          "380.79, 396.87, 421.03, 458.81, 529.75", \
+          "396.07, 412.23, 436.42, 474.35, 545.38", \
+          "451.09, 467.23, 491.47, 529.58, 601.53", \
+          "643.98, 660.14, 684.46, 722.58, 794.82", \
+          "1287.6, 1305.6, 1331.9, 1371.5, 1444.4" );
+        }
+        fall_transition (dsm_delay) {
+          values ( \
+          "55.634, 60.463, 71.620, 101.57, 185.80", \
+          "55.630, 60.465, 71.629, 101.60, 185.82", \
+          "55.627, 60.478, 71.643, 101.63, 185.77", \
+          "55.702, 60.523, 71.742, 101.75, 185.76", \
+          "64.828, 68.269, 77.382, 104.96, 186.80" );
+        }
+      }
+      internal_power () {
+        related_pin : "B";
+        rise_power (dsm_energy) {
+          values ( \
+          "2.4307, 2.4439, 2.4636, 2.4859, 2.5091", \
+          "2.4190, 2.4334, 2.4522, 2.4731, 2.4856", \
+          "2.4002, 2.4151, 2.4340, 2.4560, 2.4804", \
+          "2.3707, 2.3862, 2.4051, 2.4273, 2.4507", \
+          "2.3673, 2.3799, 2.3963, 2.4160, 2.4337" );
+        }
+        fall_power (dsm_energy) {
+          values ( \
+          "2.2833, 2.2863, 2.2989, 2.3171, 2.3278", \
+          "2.2743, 2.2786, 2.2903, 2.3076, 2.3122", \
+          "2.2626, 2.2670, 2.2784, 2.2965, 2.3111", \
+          "2.2464, 2.2502, 2.2591, 2.2734, 2.2905", \
+          "2.2647, 2.2616, 2.2631, 2.2727, 2.2859" );
+        }
+      }
     }
   }
 

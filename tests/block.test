@@ -153,9 +153,11 @@ proc overload_report {} {
     return $path
 }
 
+# Twenty XNOR A inputs also slow the driver's edge past max_transition, so
+# each corner breaks both limits.
 test block-4.1 {a net loaded past max_capacitance fails the gate} -body {
     judge::main [overload_report] {tt ss}
-} -returnCodes error -result {judge: the block breaks 2 limits}
+} -returnCodes error -result {judge: the block breaks 4 limits}
 
 # Twenty dsm_xnor2_2 A inputs at the typical corner, by hand from the Liberty
 test block-4.2 {OpenSTA's load of the planted net is twenty XNOR inputs} -body {

@@ -253,11 +253,11 @@ test booth-5.9 {a net with two drivers fails} -body {
 test booth-5.10 {the wait of booth.v follows its longest path of typical delays} -body {
     set text [read_text [file join $root block booth booth.v]]
     set delays [check::greatest_delays [read_text [file join $root lib dsm_tt_025C_0v50.lib]] \
-        {dsm_inv_2 dsm_xnor2_2 dsm_and2_2}]
-    # MR[i+1] through the sign inverter, the XOR, the C AND, the selection AND
-    # and the two XNORs of a bit
-    set path [expr {[dict get $delays dsm_inv_2] + 2 * [dict get $delays dsm_and2_2]
-        + 3 * [dict get $delays dsm_xnor2_2]}]
+        {dsm_xor2_2 dsm_xnor2_2 dsm_and2_2 dsm_buf_4}]
+    # MR[i+1] through the XOR, the C AND and its buffer, the selection AND and
+    # the two XNORs of a bit
+    set path [expr {[dict get $delays dsm_xor2_2] + 2 * [dict get $delays dsm_and2_2]
+        + [dict get $delays dsm_buf_4] + 2 * [dict get $delays dsm_xnor2_2]}]
     expr {[check::wait_ns $text] == int(ceil($path))}
 } -result 1
 
@@ -284,13 +284,14 @@ test booth-5.14 {an input without a capacitance fails} -body {
 } -returnCodes error -result {check: input A of dsm_and2_2 has no capacitance}
 
 # Eight AND inputs on pin A for each MD line: two a group, four groups
-test booth-5.15 {the heaviest net of booth.v is an MD line with eight AND inputs} -body {
+test booth-5.15 {the heaviest net of booth.v is a sign line with eight XNOR inputs and one XOR input} -body {
     set text [read_text [file join $root block booth booth.v]]
     set caps [check::pin_capacitances [read_text [file join $root lib dsm_tt_025C_0v50.lib]] \
-        {dsm_inv_2 dsm_xnor2_2 dsm_and2_2}]
+        {dsm_inv_2 dsm_buf_4 dsm_xnor2_2 dsm_xor2_2 dsm_and2_2}]
     lassign [check::heaviest_net [check::instances $text] $caps] net count total
-    list [string match {MD\[*\]} $net] $count [expr {abs($total - 8 * [dict get $caps dsm_and2_2,A]) < 1e-6}]
-} -result {1 8 1}
+    set by_hand [expr {8 * [dict get $caps dsm_xnor2_2,B] + [dict get $caps dsm_xor2_2,B]}]
+    list [string match {A\[*\]} $net] $count [expr {abs($total - $by_hand) < 1e-6}]
+} -result {1 9 1}
 
 # -----------------------------------------------------------------------------
 # Icarus on the directed pairs

@@ -391,11 +391,11 @@ test char-6.5 {a zero or negative middle or need fails} -body {
 
 test char-6.6 {a heaviest net without its sink capacitance fails} -body {
     char::heaviest_load {dsm_inv_2,A 4.4486}
-} -returnCodes error -result {char: no capacitance measured for dsm_xnor2_2 *, a sink of the heaviest net}
+} -returnCodes error -result {char: no capacitance measured for dsm_xnor2_2 B, a sink of the heaviest net}
 
-test char-6.7 {the heaviest net is nine XNOR inputs, the largest input and one and a half wires} -body {
+test char-6.7 {the heaviest net is nine XNOR B inputs, the largest input and one and a half wires} -body {
     char::number [char::heaviest_load {dsm_inv_2,A 4.4486 dsm_xnor2_2,A 3.0 dsm_xnor2_2,B 2.0}]
-} -result 38.949
+} -result 48.435
 
 test char-6.13 {a sink of * takes the larger input in either order} -body {
     list [char::sink_capacitance {dsm_xnor2_2,A 2.0 dsm_xnor2_2,B 3.0} dsm_xnor2_2 *] \
@@ -407,6 +407,27 @@ test char-6.13 {a sink of * takes the larger input in either order} -body {
 test char-6.14 {a named sink pin takes that pin alone} -body {
     char::sink_capacitance {dsm_xnor2_2,A 3.0 dsm_xnor2_2,B 2.0} dsm_xnor2_2 B
 } -result 2.0
+
+# Finding D1 of the design review: the first top, 8 reference slews, covers a
+# cell at the limit of the drive rule, so make lib needs one round of arcs.
+test char-6.15 {the committed Liberty needed no raise of its first slew top} -body {
+    set misses {}
+    foreach corner {tt_025C_0v50 ss_025C_0v50} {
+        set channel [open [file join $root lib dsm_$corner.lib]]
+        set text [read $channel]
+        close $channel
+        if {![regexp {gives a slew of[\s*]+([0-9.]+) ns} $text -> reference]
+                || ![regexp {index_1 \("([^"]*)"\);} $text -> slews]} {
+            error "lib/dsm_$corner.lib has no reference slew or slew index"
+        }
+        set top [lindex [split $slews ,] end]
+        set first [expr {$char::slew_start * $reference}]
+        if {abs($top / $first - 1) > 1e-3} {
+            lappend misses [format "%s top %.5g ns, first top %.5g ns" $corner $top $first]
+        }
+    }
+    set misses
+} -result {}
 
 test char-6.8 {numbers keep five significant digits} -body {
     lmap value {72.43 0.0898 1003.94 -0.0898 -72.43} {char::number $value}

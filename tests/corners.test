@@ -38,6 +38,20 @@ test rows-5 {a missing limits file fails} -body {
     corners::spec_rows [file join $cases no_such_limits.toml] probe
 } -returnCodes error -match glob -result {corners: no limits file*}
 
+test rows-6 {a levels bench with no five-corner row is held to full levels} -body {
+    list [corners::spec_rows [file join $root signoff dsm.limits.toml] buf4_levels] [corners::full_levels_rows buf4_levels] \
+         [corners::full_levels_rows xor2_levels]
+} -result {{} {{name buf4_full figure swing_pct min 90}} {{name xor2_full figure swing_pct min 90}}}
+
+test rows-7 {a bench that is no levels bench gets no full-levels row} -body {
+    corners::full_levels_rows nokit_dc
+} -result {}
+
+test rows-8 {full levels are met at 90 % and missed just under} -body {
+    set row [lindex [corners::full_levels_rows xor2_levels] 0]
+    list [corners::judge $row 90.0] [corners::judge $row 89.999]
+} -result {met miss}
+
 # -----------------------------------------------------------------------------
 # Figures
 # -----------------------------------------------------------------------------

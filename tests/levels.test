@@ -1,5 +1,5 @@
 # =============================================================================
-# levels.test  Levels benches of dsm_xnor2_2 and dsm_and2_2 on ideal cells
+# levels.test  Levels benches on ideal stand-in cells
 # =============================================================================
 
 package require tcltest
@@ -15,6 +15,10 @@ set limits [file join $root signoff dsm.limits.toml]
 # Full levels at 0.5 V, by vector A then B
 set xnor_full {level_11 0.5 level_10 0.0 level_00 0.5 level_01 0.0}
 set and_full  {level_11 0.5 level_10 0.0 level_00 0.0 level_01 0.0}
+set xor_full  {level_11 0.0 level_10 0.5 level_00 0.0 level_01 0.5}
+
+# Full levels at 0.5 V, by vector A
+set buf_full  {level_1 0.5 level_0 0.0}
 
 # The bench's own body under a header of ours: the supply, the levels of the
 # stand-in cell and the two stand-in netlists, with no models.
@@ -63,6 +67,29 @@ proc verdict {name bench levels} {
     return [list [format %.2f $value] [corners::judge [lindex $rows 0] $value]]
 }
 
+# Figure and verdict of the full-levels row, which the corner runner holds a
+# levels bench to only when the bench has no five-corner row
+proc full_verdict {name bench levels} {
+    set rows [corners::spec_rows $::limits $bench]
+    if {[llength $rows]} {
+        error "$bench has [llength $rows] five-corner rows, not none"
+    }
+    set rows [corners::full_levels_rows $bench]
+    if {[llength $rows] != 1} {
+        error "$bench has [llength $rows] full-levels rows, not one"
+    }
+    set value [swing_value $name $bench $levels]
+    return [list [format %.2f $value] [corners::judge [lindex $rows 0] $value]]
+}
+
+# Output of a run whose header leaves out the stand-in of the cell
+proc run_without_cell {name bench levels} {
+    set cell  [lindex [split $bench _] 0]
+    set lines [lsearch -all -inline -not -glob [split [deck $bench $levels] \n] \
+        "*levels_$cell.sp*"]
+    return [run_output $name [join $lines \n]]
+}
+
 # Each subcircuit instance of the bench body as its nodes and subcircuit
 proc instances {bench} {
     set found {}
@@ -88,7 +115,7 @@ proc topology {bench} {
             lassign $nodes in out
             if {$in eq "y"} { incr loads } else { lappend driven $out }
         } else {
-            set cell [list $subckt [lrange $nodes 0 2]]
+            set cell [list $subckt [lrange $nodes 0 end-5]]
         }
     }
     return [list {*}$cell [lsort $driven] $loads $rails]
@@ -285,5 +312,143 @@ test levels-7.1 {a run has its own folder under build/tests with one ngspice thr
     list [string equal [file join $root build tests] [file dirname [file dirname $folder]]] \
          [lsort [glob -tails -directory $folder *]] $init
 } -result {1 {run.out run.sp} {set num_threads=1}}
+
+# -----------------------------------------------------------------------------
+# Buffer vectors
+# -----------------------------------------------------------------------------
+
+test levels-8.1 {the buffer bench drives A from dsm_inv_2 and loads Y with four} -body {
+    topology buf4_levels
+} -result {dsm_buf_4 {a y} a 4 1}
+
+# The bench applies A = 1 first and A = 0 last.
+test levels-8.2 {buffer, a weak high at the first vector is reported} -body {
+    swing buf4_first buf4_levels [dict merge $buf_full {level_1 0.46}]
+} -result 92.00
+
+test levels-8.3 {buffer, a weak low at the last vector is reported} -body {
+    swing buf4_last buf4_levels [dict merge $buf_full {level_0 0.04}]
+} -result 92.00
+
+test levels-8.4 {buffer, the least swing wins with the weaker vector first} -body {
+    swing buf4_weaker_first buf4_levels {level_1 0.455 level_0 0.04}
+} -result 91.00
+
+test levels-8.5 {buffer, the least swing wins with the weaker vector last} -body {
+    swing buf4_weaker_last buf4_levels {level_1 0.46 level_0 0.045}
+} -result 91.00
+
+test levels-8.6 {buffer, full levels give 100 %} -body {
+    swing buf4_full buf4_levels $buf_full
+} -result 100.00
+
+test levels-8.7 {an inverter in place of the buffer gives no swing} -body {
+    swing buf4_as_inv buf4_levels {level_1 0.0 level_0 0.5}
+} -result 0.00
+
+test levels-8.8 {a buffer run without the stand-in of dsm_buf_4 fails} -body {
+    run_without_cell buf4_no_cell buf4_levels $buf_full
+} -returnCodes error -match glob -result {*buf4_no_cell*ngspice failed*}
+
+# -----------------------------------------------------------------------------
+# XOR vectors
+# -----------------------------------------------------------------------------
+
+test levels-9.1 {the XOR bench drives A and B from dsm_inv_2 and loads Y with four} -body {
+    topology xor2_levels
+} -result {dsm_xor2_2 {a b y} {a b} 4 1}
+
+# The bench applies A = 1 and B = 1 first and A = 0 and B = 1 last.
+test levels-9.2 {XOR, a weak low at the first vector is reported} -body {
+    swing xor2_first xor2_levels [dict merge $xor_full {level_11 0.04}]
+} -result 92.00
+
+test levels-9.3 {XOR, a weak high at the last vector is reported} -body {
+    swing xor2_last xor2_levels [dict merge $xor_full {level_01 0.46}]
+} -result 92.00
+
+test levels-9.4 {XOR, a weak level at either middle vector is reported} -body {
+    list [swing xor2_second xor2_levels [dict merge $xor_full {level_10 0.46}]] \
+         [swing xor2_third  xor2_levels [dict merge $xor_full {level_00 0.04}]]
+} -result {92.00 92.00}
+
+test levels-9.5 {XOR, the least swing wins with the weaker vector first} -body {
+    swing xor2_weaker_first xor2_levels [dict merge $xor_full {level_11 0.045 level_01 0.46}]
+} -result 91.00
+
+test levels-9.6 {XOR, the least swing wins with the weaker vector last} -body {
+    swing xor2_weaker_last xor2_levels [dict merge $xor_full {level_11 0.04 level_01 0.455}]
+} -result 91.00
+
+test levels-9.7 {XOR, full levels give 100 %} -body {
+    swing xor2_full xor2_levels $xor_full
+} -result 100.00
+
+test levels-9.8 {an XNOR in place of the XOR gives no swing} -body {
+    swing xor2_as_xnor xor2_levels $xnor_full
+} -result 0.00
+
+test levels-9.9 {an XOR run without the stand-in of dsm_xor2_2 fails} -body {
+    run_without_cell xor2_no_cell xor2_levels $xor_full
+} -returnCodes error -match glob -result {*xor2_no_cell*ngspice failed*}
+
+# -----------------------------------------------------------------------------
+# Full levels
+# -----------------------------------------------------------------------------
+
+test levels-10.1 {the buffer and XOR bodies leave models, netlists, supply and temperature to the header} -body {
+    lmap bench {buf4_levels xor2_levels} {
+        llength [lsearch -all -regexp [corners::body $bench] {^\.(lib|include|inc|param|temp)\M}]
+    }
+} -result {0 0}
+
+# buf4_045 and xor2_045 are tied to 0.45 V, so the corner runner holds these
+# benches to full levels instead.
+test levels-10.2 {the buffer and XOR benches are held to full levels, a swing of at least 90 %} -body {
+    lmap bench {buf4_levels xor2_levels} {
+        list [llength [corners::spec_rows $limits $bench]] [lmap row [corners::full_levels_rows $bench] {
+            list [dict get $row name] [dict get $row figure] [dict get $row min]
+        }]
+    }
+} -result {{0 {{buf4_full swing_pct 90}}} {0 {{xor2_full swing_pct 90}}}}
+
+# 90 % of 0.5 V is 0.450 V high and 0.050 V low.
+test levels-10.3 {buffer, a high 1 mV under the limit misses full levels} -body {
+    full_verdict buf4_high_under buf4_levels [dict merge $buf_full {level_1 0.449}]
+} -result {89.80 miss}
+
+test levels-10.4 {buffer, a high 1 mV over the limit meets full levels} -body {
+    full_verdict buf4_high_over buf4_levels [dict merge $buf_full {level_1 0.451}]
+} -result {90.20 met}
+
+test levels-10.5 {buffer, a low 1 mV over the limit misses full levels} -body {
+    full_verdict buf4_low_over buf4_levels [dict merge $buf_full {level_0 0.051}]
+} -result {89.80 miss}
+
+test levels-10.6 {buffer, a low 1 mV under the limit meets full levels} -body {
+    full_verdict buf4_low_under buf4_levels [dict merge $buf_full {level_0 0.049}]
+} -result {90.20 met}
+
+test levels-10.7 {XOR, a high 1 mV under the limit misses full levels} -body {
+    full_verdict xor2_high_under xor2_levels [dict merge $xor_full {level_10 0.449}]
+} -result {89.80 miss}
+
+test levels-10.8 {XOR, a high 1 mV over the limit meets full levels} -body {
+    full_verdict xor2_high_over xor2_levels [dict merge $xor_full {level_10 0.451}]
+} -result {90.20 met}
+
+test levels-10.9 {XOR, a low 1 mV over the limit misses full levels} -body {
+    full_verdict xor2_low_over xor2_levels [dict merge $xor_full {level_00 0.051}]
+} -result {89.80 miss}
+
+test levels-10.10 {XOR, a low 1 mV under the limit meets full levels} -body {
+    full_verdict xor2_low_under xor2_levels [dict merge $xor_full {level_00 0.049}]
+} -result {90.20 met}
+
+# The 0.45 V rows run the same bodies, so the swing is taken against VPWR.
+test levels-10.11 {buffer and XOR levels are taken against the supply of the header, 0.45 V} -body {
+    list [swing buf4_045 buf4_levels {level_1 0.4041 level_0 0.0} 0.45] \
+         [swing xor2_045 xor2_levels {level_11 0.0 level_10 0.45 level_00 0.0 level_01 0.4041} 0.45]
+} -result {89.80 89.80}
 
 cleanupTests

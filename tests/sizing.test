@@ -17,10 +17,20 @@ proc inv_point {width vm_mv} {
     return [list $width [dict create vdd_mv 500.0 vm_mv $vm_mv vol_mv 0.001 voh_mv 499.9]]
 }
 
-# A pass cell point at 500 mV, its stack meeting the AND's rule
+# A pass cell point at 500 mV, its drive ratios inside every bound
 proc pass_point {width swing_pct} {
     return [list $width [dict create vdd_mv 500.0 high_mv 499.9 low_mv 0.01 \
-        stack_na 16.0 ref_na 15.75 swing_pct $swing_pct]]
+        swing_pct $swing_pct rise_ratio 0.5 fall_ratio 0.5]]
+}
+
+# Sweeps with one drive figure changed at one corner and width
+proc drive_sweeps {widths corner width figure value} {
+    set sweeps [pass_sweeps $widths 95.0]
+    set index  [lsearch -exact $widths $width]
+    set point  [lindex [dict get $sweeps $corner] $index]
+    dict set sweeps $corner [lreplace [dict get $sweeps $corner] $index $index \
+        [list $width [dict replace [lindex $point 1] $figure $value]]]
+    return $sweeps
 }
 
 # Pass cell sweeps at one swing, but for exceptions of corner, width and swing
@@ -178,9 +188,9 @@ proc bench_misses {name} {
 # Cells
 # -----------------------------------------------------------------------------
 
-test sizing-1.1 {the bounds files name the three cells} -body {
+test sizing-1.1 {the bounds files name the five logic cells} -body {
     set names
-} -result {dsm_and2_2 dsm_inv_2 dsm_xnor2_2}
+} -result {dsm_and2_2 dsm_buf_4 dsm_inv_2 dsm_xnor2_2 dsm_xor2_2}
 
 test sizing-1.2 {bounds without a table fail, naming the cell} -body {
     sizing::cell probe_short [dict remove [dict get $sizing::cells dsm_inv_2] table]
@@ -215,7 +225,12 @@ test sizing-1.7 {every rule corner is one of the five} -body {
             set corner
         }
     }
-} -result {{} {} {}}
+} -result {{} {} {} {} {}}
+
+test sizing-1.8 {a drive bench without its corners fails, naming the cell} -body {
+    set spec [dict get $sizing::cells dsm_and2_2]
+    sizing::cell probe_drive [dict replace $spec drive [dict remove [dict get $spec drive] corners]]
+} -returnCodes error -result {sizing: probe_drive has a drive bench without 'corners'}
 
 # -----------------------------------------------------------------------------
 # Widths
@@ -306,13 +321,34 @@ test sizing-4.6 {XNOR, sweeps that differ in width between corners fail} -body {
     sizing::choose dsm_xnor2_2 $sweeps
 } -returnCodes error -result {sizing: dsm_xnor2_2: the sweeps at tt and ff differ in width}
 
-test sizing-4.7 {AND, a stack 0.01 nA short of the pfet is not chosen, one 0.01 nA over is} -body {
-    set short [pass_sweeps {1.140 1.200} 100.0]
-    dict set short tt [list \
-        [list 1.140 [dict replace [lindex [dict get $short tt] 0 1] stack_na 15.74]] \
-        [list 1.200 [dict replace [lindex [dict get $short tt] 1 1] stack_na 15.76]]]
-    chosen dsm_and2_2 $short
-} -result 1.200
+test sizing-4.7 {AND, a fall ratio of 1.2001 at ss is not chosen, one of 1.1999 is} -body {
+    list [chosen dsm_and2_2 [drive_sweeps {1.020 1.080} ss 1.020 fall_ratio 1.2001]] \
+         [chosen dsm_and2_2 [drive_sweeps {1.020 1.080} ss 1.020 fall_ratio 1.1999]]
+} -result {1.080 1.020}
+
+test sizing-4.8 {XNOR, a rise ratio past the bound at tt moves the choice on, in either order} -body {
+    list [chosen dsm_xnor2_2 [drive_sweeps {1.260 1.320} tt 1.260 rise_ratio 1.21]] \
+         [chosen dsm_xnor2_2 [drive_sweeps {1.320 1.260} tt 1.260 rise_ratio 1.21]]
+} -result {1.320 1.320}
+
+test sizing-4.9 {buffer, the drive-4 bound of 0.6 holds, 0.6001 fails and 0.5999 passes} -body {
+    list [chosen dsm_buf_4 [drive_sweeps {0.780 0.840} ss 0.780 fall_ratio 0.6001]] \
+         [chosen dsm_buf_4 [drive_sweeps {0.780 0.840} ss 0.780 fall_ratio 0.5999]]
+} -result {0.840 0.780}
+
+test sizing-4.10 {a drive ratio past the bound at ff is not judged, since only tt and ss are} -body {
+    chosen dsm_and2_2 [drive_sweeps {1.020 1.080} ff 1.020 fall_ratio 2.0]
+} -result 1.020
+
+test sizing-4.11 {a drive corner without its sweep fails} -body {
+    sizing::choose dsm_and2_2 [dict remove [pass_sweeps {1.020} 95.0] ss]
+} -returnCodes error -result {sizing: dsm_and2_2 has no sweep at ss}
+
+test sizing-4.12 {a point without a drive figure fails} -body {
+    set sweeps [pass_sweeps {1.020} 95.0]
+    dict set sweeps ss [list [list 1.020 [dict remove [lindex [dict get $sweeps ss] 0 1] fall_ratio]]]
+    sizing::choose dsm_and2_2 $sweeps
+} -returnCodes error -match glob -result {sizing: bound '*' cannot be read: *fall_ratio*}
 
 # -----------------------------------------------------------------------------
 # No width meets
@@ -325,8 +361,9 @@ test sizing-5.1 {an inverter bound no width meets names the cell, parameter and 
 
 test sizing-5.2 {an XNOR bound no width meets gives the range low to high, descending} -body {
     sizing::choose dsm_xnor2_2 [pass_sweeps {0.540 0.480 0.420} 89.0]
-} -returnCodes error -result {sizing: dsm_xnor2_2: no W pass from 0.420 to 0.540 um meets the\
-    rule that keeps the swing at 90 % or more at tt, ss, ff, sf, fs}
+} -returnCodes error -result {sizing: dsm_xnor2_2: no Wn from 0.420 to 0.540 um meets the\
+    rule that keeps the swing at 90 % or more at tt, ss, ff, sf, fs and keeps the rise and fall\
+    drive ratios at 1.2 or less at tt, ss}
 
 # -----------------------------------------------------------------------------
 # Full levels
@@ -483,7 +520,7 @@ test sizing-8.4 {the committed decks name the kit through PDK_ROOT and no machin
              [regexp {/(opt|home|work|tmp|root|usr)/} $text] \
              [expr {[string first $::env(PDK_ROOT) $text] >= 0}]
     }
-} -result {{1 0 0} {1 0 0} {1 0 0}}
+} -result {{1 0 0} {1 0 0} {1 0 0} {1 0 0} {1 0 0}}
 
 test sizing-8.5 {each deck alters its swept parameter and prints every figure read} -body {
     lmap name $names {
@@ -497,7 +534,7 @@ test sizing-8.5 {each deck alters its swept parameter and prints every figure re
         }]
         list [regexp -line $alter $text] [regexp -line {^[ \t]*echo "width = \$width"$} $text] $missing
     }
-} -result {{1 1 {}} {1 1 {}} {1 1 {}}}
+} -result {{1 1 {}} {1 1 {}} {1 1 {}} {1 1 {}} {1 1 {}}}
 
 test sizing-8.6 {a deck without its foreach line fails} -body {
     set text [regsub -line {^foreach width .*$} [deck_text dsm_inv_2] {}]
@@ -505,9 +542,9 @@ test sizing-8.6 {a deck without its foreach line fails} -body {
 } -returnCodes error -result {sizing: deck has 0 foreach width lines, not one}
 
 test sizing-8.7 {a deck without a fixed .param line fails} -body {
-    set text [regsub -line {^\.param wp_inv .*$} [deck_text dsm_xnor2_2] {}]
-    sizing::fill_deck $text /pdk/models.spice tt {wn_inv 1.200 wp_inv 0.420} {0.420}
-} -returnCodes error -result {sizing: deck has 0 wp_inv lines, not one}
+    set text [regsub -line {^\.param wp_an .*$} [deck_text dsm_xnor2_2] {}]
+    sizing::fill_deck $text /pdk/models.spice tt {wp_an 0.420 wp 0.420} {0.420}
+} -returnCodes error -result {sizing: deck has 0 wp_an lines, not one}
 
 test sizing-8.8 {a deck with two .lib lines fails} -body {
     set text [deck_text dsm_inv_2]
@@ -519,6 +556,34 @@ test sizing-8.9 {a fixed wp leaves wp_inv alone} -body {
     sizing::fill_deck ".lib x tt\n.param wp_inv = 0.42\n.param wp = 0.42\nforeach width 1\n" \
         /pdk/models.spice ss {wp 0.500} {0.420}
 } -result ".lib \"/pdk/models.spice\" ss\n.param wp_inv = 0.42\n.param wp = 0.500\nforeach width 0.420\n"
+
+# The drive decks leave the loop to the shared control block and take the
+# widths in a list.
+test sizing-8.10 {a drive deck gets its widths list, and its includes from the project root} -body {
+    set text [sizing::read_file [file join $root [sizing::drive dsm_and2_2 deck]]]
+    set filled [sizing::fill_deck $text /pdk/models.spice ss [sizing::spec dsm_and2_2 fixed] {1.020 1.080}]
+    list [regexp -line {^set widths = \( 1\.020 1\.080 \)$} $filled] \
+         [regexp -line "^\\.include \"[file join $root bench drive_control.sp]\"\$" $filled] \
+         [regexp -line "^\\.include \"[file join $root build extracted dsm_inv_2.spice]\"\$" $filled]
+} -result {1 1 1}
+
+test sizing-8.11 {an include of a file that does not exist fails} -body {
+    sizing::fill_deck ".lib x tt\n.include bench/nokit_control.sp\nset widths = ( 1 )\n" \
+        /pdk/models.spice tt {} {0.420}
+} -returnCodes error -match glob -result {sizing: no file */bench/nokit_control.sp to include*}
+
+test sizing-8.12 {the drive decks name the kit through PDK_ROOT and set cases, swept and widths} -body {
+    lmap name $names {
+        set deck [sizing::drive $name deck]
+        if {$deck eq ""} { continue }
+        set text [sizing::read_file [file join $root $deck]]
+        list $name [regexp -line {^\.lib \$PDK_ROOT/sky130A/libs\.tech/combined/sky130\.lib\.spice tt$} $text] \
+            [regexp {/(opt|home|work|tmp|root|usr)/} $text] \
+            [regexp -line "^set swept  = [sizing::spec $name swept]\$" $text] \
+            [regexp -line {^set cases  = \( .+ \)$} $text] \
+            [regexp -line {^set widths = \( .+ \)$} $text]
+    }
+} -result {{dsm_and2_2 1 0 1 1 1} {dsm_buf_4 1 0 1 1 1} {dsm_xnor2_2 1 0 1 1 1} {dsm_xor2_2 1 0 1 1 1}}
 
 # -----------------------------------------------------------------------------
 # A deck that never switches
@@ -562,7 +627,8 @@ test sizing-10.1 {the committed tables read back, one width and full levels at e
         list $name [lsort -unique [lmap {corner row} $rows {dict get $row width}]] \
             [lsort -unique [lmap {corner row} $rows {dict get $row full}]]
     }
-} -result {{dsm_and2_2 1.200 yes} {dsm_inv_2 1.200 yes} {dsm_xnor2_2 0.420 yes}}
+} -result {{dsm_and2_2 1.080 yes} {dsm_buf_4 0.840 yes} {dsm_inv_2 1.200 yes} {dsm_xnor2_2 1.320 yes}\
+    {dsm_xor2_2 0.420 yes}}
 
 test sizing-10.2 {a table without its ss row fails} -body {
     sizing::read_table dsm_inv_2 [regsub -line {^ss .*$} [table_text dsm_inv_2] {}]
@@ -657,55 +723,6 @@ test sizing-11.1 {VM of the inverter table at tt agrees with an operating-point 
     format "within 2 mV"
 } -result {within 2 mV}
 
-# The stack alone, two pfets of the chosen width in series with their gates at
-# VGND, sourcing into a node held at VDD/2. The deck is written here and sets
-# the width in its .param line, so that neither alterparam nor the bench's
-# control block enters the figure.
-proc stack_deck {library width} {
-    return [join [list \
-        "AND stack alone" \
-        ".option gmin=1e-15" \
-        ".temp 25" \
-        ".param wstack = $width" \
-        ".lib \"$library\" tt" \
-        "Vpwr vpwr 0 0.5" \
-        "Vout out  0 0.25" \
-        "XP4  out  0 mid  vpwr sky130_fd_pr__pfet_01v8 W={wstack} L=0.15" \
-        "XP5  mid  0 vpwr vpwr sky130_fd_pr__pfet_01v8 W={wstack} L=0.15" \
-        ".control" \
-        "op" \
-        "let stack_na = i(vout) * 1e9" \
-        "print stack_na" \
-        ".endc" \
-        ".end"] \n]
-}
-
-# Stack current of a corner row of the AND table, found by its column heading
-proc table_stack {corner} {
-    set column [lsearch -exact [lmap column [sizing::spec dsm_and2_2 corner_columns] {lindex $column 0}] \
-        "Stack (nA)"]
-    foreach line [split [table_text dsm_and2_2] \n] {
-        set fields [regexp -all -inline {\S+} $line]
-        if {[lindex $fields 0] eq $corner} {
-            return [lindex $fields [expr {$column + 2}]]
-        }
-    }
-    error "table of dsm_and2_2 has no $corner row"
-}
-
-test sizing-11.2 {the stack current of the AND table at tt agrees with the stack alone} -body {
-    set width [dict get [sizing::read_table dsm_and2_2 [table_text dsm_and2_2]] tt width]
-    set path  [ngspice::prepare_run [file join $runs stack] stack.sp \
-        [stack_deck [sizing::library] $width]]
-    set output [dict get [ngspice::run_decks [list $path] 1] $path]
-    set stack_na [lindex [dict get [ngspice::figures $output stack_na] stack_na] 0]
-    set table [table_stack tt]
-    if {abs($stack_na / $table - 1) > 0.005} {
-        error [format "stack alone %.3f nA, table %s nA" $stack_na $table]
-    }
-    format "within 0.5 %%"
-} -result {within 0.5 %}
-
 # -----------------------------------------------------------------------------
 # Tables against the cells
 # -----------------------------------------------------------------------------
@@ -722,28 +739,53 @@ test sizing-12.3 {dsm_and2_2, the schematic carries the widths of the table and 
     schematic_misses dsm_and2_2
 } -result {}
 
-test sizing-12.4 {dsm_inv_2, the layout carries the widths of the table and bounds} -body {
+test sizing-12.4 {dsm_buf_4, the schematic carries the widths of the table and bounds} -body {
+    schematic_misses dsm_buf_4
+} -result {}
+
+test sizing-12.5 {dsm_xor2_2, the schematic carries the widths of the table and bounds} -body {
+    schematic_misses dsm_xor2_2
+} -result {}
+
+test sizing-12.6 {dsm_inv_2, the layout carries the widths of the table and bounds} -body {
     layout_misses dsm_inv_2
 } -result {}
 
-test sizing-12.5 {dsm_xnor2_2, the layout carries the widths of the table and bounds} -body {
+test sizing-12.7 {dsm_xnor2_2, the layout carries the widths of the table and bounds} -body {
     layout_misses dsm_xnor2_2
 } -result {}
 
-test sizing-12.6 {dsm_and2_2, the layout carries the widths of the table and bounds} -body {
+test sizing-12.8 {dsm_and2_2, the layout carries the widths of the table and bounds} -body {
     layout_misses dsm_and2_2
 } -result {}
 
-test sizing-12.7 {dsm_inv_2, the bench circuit is the schematic's} -body {
+test sizing-12.9 {dsm_buf_4, the layout carries the widths of the table and bounds} -body {
+    layout_misses dsm_buf_4
+} -result {}
+
+test sizing-12.10 {dsm_xor2_2, the layout carries the widths of the table and bounds} -body {
+    layout_misses dsm_xor2_2
+} -result {}
+
+test sizing-12.11 {dsm_inv_2, the bench circuit is the schematic's} -body {
     bench_misses dsm_inv_2
 } -result {}
 
-test sizing-12.8 {dsm_xnor2_2, the bench circuit is the schematic's} -body {
+test sizing-12.12 {dsm_xnor2_2, the bench circuit is the schematic's} -body {
     bench_misses dsm_xnor2_2
 } -result {}
 
-test sizing-12.9 {dsm_and2_2, the bench circuit is the schematic's} -body {
+test sizing-12.13 {dsm_and2_2, the bench circuit is the schematic's} -body {
     bench_misses dsm_and2_2
 } -result {}
+
+test sizing-12.14 {dsm_buf_4, the bench circuit is the schematic's} -body {
+    bench_misses dsm_buf_4
+} -result {}
+
+test sizing-12.15 {dsm_xor2_2, the bench circuit is the schematic's} -body {
+    bench_misses dsm_xor2_2
+} -result {}
+
 
 cleanupTests

@@ -13,10 +13,11 @@ module booth (
 );
 
     wire low;
-    wire g0_an;
     wire g0_bn;
+    wire g0_bd;
     wire g0_b;
     wire g0_x;
+    wire g0_cd;
     wire g0_c;
     wire g0_single0;
     wire g0_single1;
@@ -42,10 +43,11 @@ module booth (
     wire g0_pair7;
     wire g0_double8;
     wire g0_pair8;
-    wire g1_an;
     wire g1_bn;
+    wire g1_bd;
     wire g1_b;
     wire g1_x;
+    wire g1_cd;
     wire g1_c;
     wire g1_single0;
     wire g1_single1;
@@ -71,10 +73,11 @@ module booth (
     wire g1_pair7;
     wire g1_double8;
     wire g1_pair8;
-    wire g2_an;
     wire g2_bn;
+    wire g2_bd;
     wire g2_b;
     wire g2_x;
+    wire g2_cd;
     wire g2_c;
     wire g2_single0;
     wire g2_single1;
@@ -100,10 +103,11 @@ module booth (
     wire g2_pair7;
     wire g2_double8;
     wire g2_pair8;
-    wire g3_an;
     wire g3_bn;
+    wire g3_bd;
     wire g3_b;
     wire g3_x;
+    wire g3_cd;
     wire g3_c;
     wire g3_single0;
     wire g3_single1;
@@ -134,15 +138,16 @@ module booth (
     dsm_tie_1   tie          (.HI(), .LO(low));
 
     // group 0, MR[1:-1]
-    dsm_inv_2   g0_sign_n    (.A(MR[1]), .Y(g0_an));
-    dsm_inv_2   g0_sign      (.A(g0_an), .Y(A[0]));
+    dsm_buf_4   g0_sign      (.A(MR[1]), .Y(A[0]));
     dsm_xnor2_2 g0_single_n  (.A(MR[0]), .B(low), .Y(g0_bn));
-    dsm_inv_2   g0_single    (.A(g0_bn), .Y(g0_b));
-    dsm_xnor2_2 g0_differ    (.A(g0_an), .B(MR[0]), .Y(g0_x));
-    dsm_and2_2  g0_double    (.A(g0_x), .B(g0_bn), .Y(g0_c));
+    dsm_inv_2   g0_single    (.A(g0_bn), .Y(g0_bd));
+    dsm_buf_4   g0_single_b  (.A(g0_bd), .Y(g0_b));
+    dsm_xor2_2  g0_differ    (.A(MR[1]), .B(MR[0]), .Y(g0_x));
+    dsm_and2_2  g0_double    (.A(g0_x), .B(g0_bn), .Y(g0_cd));
+    dsm_buf_4   g0_double_b  (.A(g0_cd), .Y(g0_c));
 
     dsm_and2_2  g0_by_md0    (.A(MD[0]), .B(g0_b), .Y(g0_single0));
-    dsm_xnor2_2 g0_bit0      (.A(g0_single0), .B(g0_an), .Y(PP0[0]));
+    dsm_xor2_2  g0_bit0      (.A(g0_single0), .B(A[0]), .Y(PP0[0]));
     dsm_and2_2  g0_by_md1    (.A(MD[1]), .B(g0_b), .Y(g0_single1));
     dsm_and2_2  g0_cy_md1    (.A(MD[0]), .B(g0_c), .Y(g0_double1));
     dsm_xnor2_2 g0_mix1      (.A(g0_single1), .B(g0_double1), .Y(g0_pair1));
@@ -176,15 +181,16 @@ module booth (
     dsm_xnor2_2 g0_bit8      (.A(g0_pair8), .B(A[0]), .Y(PP0[8]));
 
     // group 1, MR[3:1]
-    dsm_inv_2   g1_sign_n    (.A(MR[3]), .Y(g1_an));
-    dsm_inv_2   g1_sign      (.A(g1_an), .Y(A[1]));
+    dsm_buf_4   g1_sign      (.A(MR[3]), .Y(A[1]));
     dsm_xnor2_2 g1_single_n  (.A(MR[2]), .B(MR[1]), .Y(g1_bn));
-    dsm_inv_2   g1_single    (.A(g1_bn), .Y(g1_b));
-    dsm_xnor2_2 g1_differ    (.A(g1_an), .B(MR[2]), .Y(g1_x));
-    dsm_and2_2  g1_double    (.A(g1_x), .B(g1_bn), .Y(g1_c));
+    dsm_inv_2   g1_single    (.A(g1_bn), .Y(g1_bd));
+    dsm_buf_4   g1_single_b  (.A(g1_bd), .Y(g1_b));
+    dsm_xor2_2  g1_differ    (.A(MR[3]), .B(MR[2]), .Y(g1_x));
+    dsm_and2_2  g1_double    (.A(g1_x), .B(g1_bn), .Y(g1_cd));
+    dsm_buf_4   g1_double_b  (.A(g1_cd), .Y(g1_c));
 
     dsm_and2_2  g1_by_md0    (.A(MD[0]), .B(g1_b), .Y(g1_single0));
-    dsm_xnor2_2 g1_bit0      (.A(g1_single0), .B(g1_an), .Y(PP1[0]));
+    dsm_xor2_2  g1_bit0      (.A(g1_single0), .B(A[1]), .Y(PP1[0]));
     dsm_and2_2  g1_by_md1    (.A(MD[1]), .B(g1_b), .Y(g1_single1));
     dsm_and2_2  g1_cy_md1    (.A(MD[0]), .B(g1_c), .Y(g1_double1));
     dsm_xnor2_2 g1_mix1      (.A(g1_single1), .B(g1_double1), .Y(g1_pair1));
@@ -218,15 +224,16 @@ module booth (
     dsm_xnor2_2 g1_bit8      (.A(g1_pair8), .B(A[1]), .Y(PP1[8]));
 
     // group 2, MR[5:3]
-    dsm_inv_2   g2_sign_n    (.A(MR[5]), .Y(g2_an));
-    dsm_inv_2   g2_sign      (.A(g2_an), .Y(A[2]));
+    dsm_buf_4   g2_sign      (.A(MR[5]), .Y(A[2]));
     dsm_xnor2_2 g2_single_n  (.A(MR[4]), .B(MR[3]), .Y(g2_bn));
-    dsm_inv_2   g2_single    (.A(g2_bn), .Y(g2_b));
-    dsm_xnor2_2 g2_differ    (.A(g2_an), .B(MR[4]), .Y(g2_x));
-    dsm_and2_2  g2_double    (.A(g2_x), .B(g2_bn), .Y(g2_c));
+    dsm_inv_2   g2_single    (.A(g2_bn), .Y(g2_bd));
+    dsm_buf_4   g2_single_b  (.A(g2_bd), .Y(g2_b));
+    dsm_xor2_2  g2_differ    (.A(MR[5]), .B(MR[4]), .Y(g2_x));
+    dsm_and2_2  g2_double    (.A(g2_x), .B(g2_bn), .Y(g2_cd));
+    dsm_buf_4   g2_double_b  (.A(g2_cd), .Y(g2_c));
 
     dsm_and2_2  g2_by_md0    (.A(MD[0]), .B(g2_b), .Y(g2_single0));
-    dsm_xnor2_2 g2_bit0      (.A(g2_single0), .B(g2_an), .Y(PP2[0]));
+    dsm_xor2_2  g2_bit0      (.A(g2_single0), .B(A[2]), .Y(PP2[0]));
     dsm_and2_2  g2_by_md1    (.A(MD[1]), .B(g2_b), .Y(g2_single1));
     dsm_and2_2  g2_cy_md1    (.A(MD[0]), .B(g2_c), .Y(g2_double1));
     dsm_xnor2_2 g2_mix1      (.A(g2_single1), .B(g2_double1), .Y(g2_pair1));
@@ -260,15 +267,16 @@ module booth (
     dsm_xnor2_2 g2_bit8      (.A(g2_pair8), .B(A[2]), .Y(PP2[8]));
 
     // group 3, MR[7:5]
-    dsm_inv_2   g3_sign_n    (.A(MR[7]), .Y(g3_an));
-    dsm_inv_2   g3_sign      (.A(g3_an), .Y(A[3]));
+    dsm_buf_4   g3_sign      (.A(MR[7]), .Y(A[3]));
     dsm_xnor2_2 g3_single_n  (.A(MR[6]), .B(MR[5]), .Y(g3_bn));
-    dsm_inv_2   g3_single    (.A(g3_bn), .Y(g3_b));
-    dsm_xnor2_2 g3_differ    (.A(g3_an), .B(MR[6]), .Y(g3_x));
-    dsm_and2_2  g3_double    (.A(g3_x), .B(g3_bn), .Y(g3_c));
+    dsm_inv_2   g3_single    (.A(g3_bn), .Y(g3_bd));
+    dsm_buf_4   g3_single_b  (.A(g3_bd), .Y(g3_b));
+    dsm_xor2_2  g3_differ    (.A(MR[7]), .B(MR[6]), .Y(g3_x));
+    dsm_and2_2  g3_double    (.A(g3_x), .B(g3_bn), .Y(g3_cd));
+    dsm_buf_4   g3_double_b  (.A(g3_cd), .Y(g3_c));
 
     dsm_and2_2  g3_by_md0    (.A(MD[0]), .B(g3_b), .Y(g3_single0));
-    dsm_xnor2_2 g3_bit0      (.A(g3_single0), .B(g3_an), .Y(PP3[0]));
+    dsm_xor2_2  g3_bit0      (.A(g3_single0), .B(A[3]), .Y(PP3[0]));
     dsm_and2_2  g3_by_md1    (.A(MD[1]), .B(g3_b), .Y(g3_single1));
     dsm_and2_2  g3_cy_md1    (.A(MD[0]), .B(g3_c), .Y(g3_double1));
     dsm_xnor2_2 g3_mix1      (.A(g3_single1), .B(g3_double1), .Y(g3_pair1));

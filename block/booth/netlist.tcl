@@ -18,28 +18,29 @@ proc netlist::cell {kind name args} {
 }
 
 # The encoder of one group, from the rows of the architecture, section 9.1:
-# A = MR[i+1], !B = XNOR(MR[i], MR[i-1]), C = (MR[i+1] ^ MR[i]) & !B. The
-# XOR is the XNOR of the inverted MR[i+1], which the sign line's first
-# inverter gives anyway.
+# A = MR[i+1], !B = XNOR(MR[i], MR[i-1]), C = (MR[i+1] ^ MR[i]) & !B. A
+# dsm_buf_4 drives each of the lines A, B and C, which fan out to the nine
+# bits of the group (section 9.4).
 proc netlist::encoder {group} {
     set i     [expr {2 * $group}]
     set g     g$group
     set lower [expr {$i == 0 ? "low" : "MR\[[expr {$i - 1}]\]"}]
     return [list \
         "    // group $group, MR\[[expr {$i + 1}]:[expr {$i - 1}]\]" \
-        [cell dsm_inv_2   ${g}_sign_n   A "MR\[[expr {$i + 1}]\]" Y ${g}_an] \
-        [cell dsm_inv_2   ${g}_sign     A ${g}_an Y "A\[$group\]"] \
+        [cell dsm_buf_4   ${g}_sign     A "MR\[[expr {$i + 1}]\]" Y "A\[$group\]"] \
         [cell dsm_xnor2_2 ${g}_single_n A "MR\[$i\]" B $lower Y ${g}_bn] \
-        [cell dsm_inv_2   ${g}_single   A ${g}_bn Y ${g}_b] \
-        [cell dsm_xnor2_2 ${g}_differ   A ${g}_an B "MR\[$i\]" Y ${g}_x] \
-        [cell dsm_and2_2  ${g}_double   A ${g}_x B ${g}_bn Y ${g}_c]]
+        [cell dsm_inv_2   ${g}_single   A ${g}_bn Y ${g}_bd] \
+        [cell dsm_buf_4   ${g}_single_b A ${g}_bd Y ${g}_b] \
+        [cell dsm_xor2_2  ${g}_differ   A "MR\[[expr {$i + 1}]\]" B "MR\[$i\]" Y ${g}_x] \
+        [cell dsm_and2_2  ${g}_double   A ${g}_x B ${g}_bn Y ${g}_cd] \
+        [cell dsm_buf_4   ${g}_double_b A ${g}_cd Y ${g}_c]]
 }
 
 # Bit k is ((B & MD[k]) ^ (C & MD[k-1])) ^ A, with MD[8] = MD[7] and MD[-1] = 0.
-# Bits 7 and 8 share the AND of B and MD[7]. Bit 0 has no C term, so its one
-# XNOR takes the inverted sign. The select and sign lines, which fan out to
-# eight bits, enter on pin B, the smaller input of dsm_and2_2 and of
-# dsm_xnor2_2, and the MD lines, which come from outside, on pin A.
+# Bits 7 and 8 share the AND of B and MD[7]. Bit 0 has no C term, so one XOR
+# forms it. The select and sign lines, which fan out to eight bits, enter on
+# pin B, the smaller input of each cell, and the MD lines, which come from
+# outside, on pin A.
 proc netlist::selection {group} {
     variable width
     set g $group
@@ -51,7 +52,7 @@ proc netlist::selection {group} {
         }
         set single g${g}_single[expr {min($k, $width - 2)}]
         if {$k == 0} {
-            lappend lines [cell dsm_xnor2_2 g${g}_bit$k A $single B g${g}_an Y $bit]
+            lappend lines [cell dsm_xor2_2 g${g}_bit$k A $single B "A\[$g\]" Y $bit]
             continue
         }
         set lower [expr {$k - 1}]
@@ -87,7 +88,7 @@ proc netlist::text {} {
     # nets
     set nets {low}
     for {set g 0} {$g < $groups} {incr g} {
-        lappend nets g${g}_an g${g}_bn g${g}_b g${g}_x g${g}_c
+        lappend nets g${g}_bn g${g}_bd g${g}_b g${g}_x g${g}_cd g${g}_c
         for {set k 0} {$k < $width} {incr k} {
             if {$k < $width - 1} { lappend nets g${g}_single$k }
             if {$k > 0} { lappend nets g${g}_double$k g${g}_pair$k }

@@ -8,7 +8,14 @@ source [file join [file dirname [file normalize [info script]]] limits_report.tc
 flow::open_step 6_final
 
 # parasitics of the routed wires, with the kit flow's extraction rules
-extract_parasitics -ext_model_file [file join $::env(FLOW_HOME) platforms sky130hd rcx_patterns.rules]
+if {![info exists ::env(FLOW_HOME)]} {
+    error "gates: FLOW_HOME is not set, so the OpenRCX rules of sky130hd cannot be found"
+}
+set rules [file join $::env(FLOW_HOME) platforms sky130hd rcx_patterns.rules]
+if {![file readable $rules]} {
+    error "gates: no OpenRCX rules at $rules"
+}
+extract_parasitics -ext_model_file $rules
 write_spef [flow::path 6_final.spef]
 read_spef  [flow::path 6_final.spef]
 

@@ -7,7 +7,7 @@ namespace eval dsm_and2_2 {
     variable inverter_nfet_width 1.20
     variable inverter_pfet_width 0.42
     variable pass_width          0.42
-    variable pull_width          1.32
+    variable pull_width          1.08
 }
 
 proc dsm_and2_2 {} {

@@ -13,8 +13,8 @@ module dsm_and2_2 (Y, A, B);
   assign Y = A&B;
 
   specify
-    (A => Y) = (356.26, 314.57);
-    (B => Y) = (381.04, 359.45);
+    (A => Y) = (281.04, 303.04);
+    (B => Y) = (292.13, 360.85);
   endspecify
 endmodule
 `endcelldefine

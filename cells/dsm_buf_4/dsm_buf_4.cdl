@@ -6,7 +6,7 @@
 
 * input inverter AN
 XN0  AN A  VGND VNB sky130_fd_pr__nfet_01v8_lvt W=1.20 L=0.15
-XP0  AN A  VPWR VPB sky130_fd_pr__pfet_01v8     W=0.42 L=0.15
+XP0  AN A  VPWR VPB sky130_fd_pr__pfet_01v8     W=0.84 L=0.15
 
 * output inverter, four fingers
 XN1A Y  AN VGND VNB sky130_fd_pr__nfet_01v8_lvt W=1.20 L=0.15

@@ -5,7 +5,7 @@
 # The drawing holds for output pfets from 0.42 um to 0.60 um.
 namespace eval dsm_buf_4 {
     variable nfet_width        1.20
-    variable input_pfet_width  0.42
+    variable input_pfet_width  0.84
     variable output_pfet_width 0.42
 }
 

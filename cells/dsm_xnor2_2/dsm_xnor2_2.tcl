@@ -2,12 +2,11 @@
 # dsm_xnor2_2.tcl  Layout of the pass-transistor XNOR
 # =============================================================================
 
-# Finger widths of the drive sizing. The drawing holds for pfet_width from
-# 0.42 to 0.72 um.
+# Finger widths come from the dsm_xnor2_2 sizing table of bench/sizing.tcl.
 namespace eval dsm_xnor2_2 {
-    variable nfet_width    1.20
+    variable nfet_width    1.32
     variable an_pfet_width 0.42
-    variable pfet_width    0.54
+    variable pfet_width    0.42
 }
 
 proc dsm_xnor2_2 {} {
@@ -68,11 +67,11 @@ proc dsm_xnor2_2 {} {
 
     # Between the rows lie, from the bottom, the poly contacts of A, BN and
     # the lower end of AN, then the Y bar, then the poly contacts of B and the
-    # upper end of AN, whose pads cover track row 9, and last the links of Y
+    # upper end of AN, whose pads cover track row 10, and last the links of Y
     # under the pfets.
     set low    [expr {$ntop + 0.42}]
     set bar    [expr {$low + 0.42}]
-    set high   [expr {[dsm::track_y 9] + 0.085 - 0.25}]
+    set high   [expr {[dsm::track_y 10] + 0.085 - 0.25}]
     set link   [expr {$high + 0.42}]
     set pbot   [expr {$link + 0.36}]
     set ptop   [expr {$pbot + $wp}]

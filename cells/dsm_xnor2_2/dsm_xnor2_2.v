@@ -13,8 +13,8 @@ module dsm_xnor2_2 (Y, A, B);
   assign Y = ~(A^B);
 
   specify
-    (A => Y) = (544.16, 321.00);
-    (B => Y) = (660.37, 393.52);
+    (A => Y) = (238.32, 247.49);
+    (B => Y) = (357.70, 255.90);
   endspecify
 endmodule
 `endcelldefine

@@ -6,16 +6,19 @@ Magic Tcl procedure on a 5.44 um row of `dsm_site`, has a hand-written CDL schem
 and its LEF is written by Magic from the layout. Logic uses the lvt nfet and the
 standard pfet of the kit at L = 0.15 um and at least 0.42 um wide.
 
-This release holds the row template and six cells, with Liberty at two corners
+This release holds the row template and eight cells, with Liberty at two corners
 and a Verilog model of each cell from the project's own characteriser, and the
 first block on them, the Booth selection of the MAC, in gate-level Verilog and
-placed and routed on rows of `dsm_site`.
+placed and routed on rows of `dsm_site`. The number at the end of a cell name is
+its drive under the rule of the library datasheet, `doc/dsm_library.rst`.
 
 | Cell          | Function                        | Size (sites) |
 |---------------|---------------------------------|-------------:|
 | `dsm_inv_2`   | Y = !A, drive 2                 | 3            |
-| `dsm_xnor2_2` | Y = !(A ^ B), pass transistors  | 7            |
-| `dsm_and2_2`  | Y = A & B, pass transistors     | 9            |
+| `dsm_buf_4`   | Y = A, drive 4                  | 6            |
+| `dsm_xnor2_2` | Y = !(A ^ B), pass transistors  | 19           |
+| `dsm_xor2_2`  | Y = A ^ B, XNOR core, inverter  | 9            |
+| `dsm_and2_2`  | Y = A & B, pass transistors     | 11           |
 | `dsm_tap_1`   | well ties, end cap              | 2            |
 | `dsm_tie_1`   | HI = 1, LO = 0                  | 4            |
 | `dsm_fill_1`  | filler, rails and wells only    | 1            |
