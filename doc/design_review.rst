@@ -52,8 +52,9 @@ The review's findings are listed below.
      - Every row cell has a stated role in the block, and spares and port diodes
        carry ``keep``.
      - The signoff check ``routed`` on the Booth selection, in every CI run. It
-       finds each of the six row cells of this release in the block as now drawn:
-       ``dsm_inv_2`` for B, ``dsm_xnor2_2`` and ``dsm_and2_2`` in the encoder and
+       finds each of the eight row cells of this release in the block as now
+       drawn: ``dsm_inv_2`` for B, ``dsm_buf_4`` on the A, B and C lines,
+       ``dsm_xnor2_2``, ``dsm_xor2_2`` and ``dsm_and2_2`` in the encoder and
        selection, ``dsm_tie_1`` for MR[-1], ``dsm_tap_1`` from tap insertion and
        ``dsm_fill_1`` from filler placement.
    * - R3
@@ -72,8 +73,11 @@ The review's findings are listed below.
      - ``bench/tie_dc.sp``, the levels benches ``bench/inv2_levels.sp``,
        ``bench/xnor2_levels.sp`` and ``bench/and2_levels.sp`` (rows ``inv2_045``,
        ``xnor2_swing``, ``and2_swing``, ``xnor2_045`` and ``and2_045``) and the
-       sizing decks of ``bench/sizing.tcl`` read DC operating points and DC sweeps
-       only. Every transient window of the characteriser is a multiple of the
+       levels decks of ``bench/sizing.tcl`` read DC operating points and DC
+       sweeps only. The sizing driver's drive benches run transients whose half
+       period is ten times the slowest delay that a first run at the least width
+       measures, and whose ramp is the slew of the extracted dsm_inv_2 under a
+       fan-out of four, measured in the same process. Every transient window of the characteriser is a multiple of the
        delay that its reference chain measures at that corner, and an edge that
        has not settled doubles the window, at most three times, before the run
        fails (``tests/char.test``, window growth). ``bench/buf4_levels.sp`` and
@@ -134,14 +138,14 @@ The review's findings are listed below.
        that load, and bits 7 and 8 share one AND for B and MD[7].
      - The characteriser sets the top load at or above the heaviest net and
        raises the top slew until it covers the slowest output slew at the top
-       load. The heaviest net now counts its nine XNOR sinks at the measured
-       input of dsm_xnor2_2 (49.279 fF), and the slowest output slew, that of
-       dsm_xnor2_2, raised the top slew at both corners in ``make lib``.
-       ``tests/liberty.test`` (limits at the table edges) holds both in the
-       committed Liberty. The index and its reasons are in the dsm Library
-       Datasheet, section 4. ``make block`` prints the worst ratio of a routed
-       net's load to ``max_capacitance`` at either corner: 0.844, on MD[0] at tt
-       for the Booth selection, whose netlist shares one AND for B and MD[7] in
+       load. The heaviest net counts its nine XNOR sinks at the measured pin B
+       of dsm_xnor2_2, where the Booth netlist puts the sign lines, and the wire
+       at 1.5 times the routed wire of A[1] (124.51 fF). ``tests/liberty.test``
+       (limits at the table edges) holds both in the committed Liberty. The
+       index and its reasons are in the dsm Library Datasheet, section 4.
+       ``make block`` prints the worst ratio of a routed net's load to
+       ``max_capacitance`` at either corner: 0.908, on the sign line A[1]
+       (g1_sign/Y) at tt. The Booth netlist shares one AND for B and MD[7] in
        bits 7 and 8, so that no MD line feeds more than eight ANDs.
    * - R11
      - Row cells added after the first routed block are missing from it, and
@@ -149,7 +153,8 @@ The review's findings are listed below.
      - medium
      - Each landing puts its new row cell into the block in its role, and a role
        that comes later stands in ``signoff/pending`` as ``dsm:routed:uses/CELL``.
-     - The signoff check ``routed``, from step 4 on.
+     - The signoff check ``routed``, from step 4 on. Step 5 put ``dsm_buf_4`` and
+       ``dsm_xor2_2`` into the Booth selection in their roles.
    * - R12
      - Gaps of one or two sites break the n-well spacing of 1.27 um, so no placed
        row of central cells passes DRC without a filler.
@@ -157,7 +162,7 @@ The review's findings are listed below.
      - ``dsm_fill_1`` is drawn before the central cells route, as the one cell
        that comes ahead of its step.
      - ``dsm_fill_1`` is drawn, and the signoff checks ``drc`` and ``abutment``
-       (every pair of the six cells in every flip) pass on it in every CI run.
+       (every pair of the eight cells in every flip) pass on it in every CI run.
        The check ``routed`` on the routed block comes with the second part of
        step 4.
 
@@ -170,7 +175,12 @@ The review's findings are listed below.
        cell that misses the drive rule.
      - ``make lib`` prints each corner's round with its largest input slew and
        the slowest output slew there, and the number of rounds it ran. The run
-       of this step ran one round (dsm Library Datasheet, section 4).
+       of step 5 ran two rounds: the drive rule holds for every cell, but the
+       heaviest net grew to 124.51 fF with the XNOR's larger input and the
+       routed wire, where dsm_inv_2 itself reaches the first top (dsm Library
+       Datasheet, section 4.2). ``tests/char.test`` case ``char-6.15``, which
+       holds the committed Liberty to one round, fails and stands in
+       ``tests/misses``.
    * - D2
      - An output inverter on ``dsm_and2_2`` would hold Y within 15 mV of VGND
        with p3 and p4 removed, so ``and2_swing`` passes and the fault is missed.
@@ -179,7 +189,8 @@ The review's findings are listed below.
        alone, and their outputs stay the pass nodes.
      - The row ``and2_swing`` on the resized ``dsm_and2_2``, with the fault
        ``and2_pullup_removed`` rewritten for its two-finger p3 and p4, which the
-       signoff check ``faults`` catches in ``and2_swing``.
+       signoff check ``faults`` catches in ``and2_swing`` at 61.86 % of VDD at
+       ss in ``signoff run signoff/dsm.toml``.
    * - D3
      - A side state whose drive misses the rule hides behind a slower state
        whose table slope passes.

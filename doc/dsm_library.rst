@@ -10,9 +10,10 @@ dsm Library Datasheet
 
 The dsm library holds SKY130 standard cells for a 0.5 V supply, drawn for the
 critical path of a near-threshold multiply-accumulate block. This release holds
-six cells: the inverter dsm_inv_2, the pass-transistor cells dsm_xnor2_2 and
-dsm_and2_2, the tap dsm_tap_1, the tie dsm_tie_1 and the filler dsm_fill_1. Each
-cell has the views listed below.
+eight cells: the inverter dsm_inv_2, the buffer dsm_buf_4, the pass-transistor cells
+dsm_xnor2_2 and dsm_and2_2, the XOR dsm_xor2_2, the tap dsm_tap_1, the tie dsm_tie_1
+and the filler dsm_fill_1. The number at the end of a logic cell's name is its drive
+under the rule of section 10. Each cell has the views listed below.
 
 ============  =====================================  ==============================
 View          Files                                  Made by
@@ -91,32 +92,36 @@ that, and both stop once the last stage has settled.
 ~~~~~~~~~
 
 The load index is shared by both corners. Its five points are geometric, with four
-dsm_inv_2 inputs in the middle and a ratio of at least 2, so that the lowest point
-is one dsm_inv_2 input. The top must cover the heaviest net of the MAC, a sign line
-A, which feeds nine XNOR inputs and one adder input (the architecture, section 7).
-Each XNOR sink counts as the larger of the two dsm_xnor2_2 inputs, because the Booth
-netlist that picks the pin is not written yet. Until the adder is drawn, its sink
-counts as the largest input of the library, the dsm_inv_2 input. The wire is the
-5 fF of finding R10 of the Design Review of the dsm Architecture, at a margin of
-1.5, until a routed block gives its own.
+dsm_inv_2 inputs in the middle and a ratio of at least 2. The top must cover the
+heaviest net of the MAC, a sign line A, which feeds nine XNOR inputs and one adder
+input (the architecture, section 7). Each XNOR sink counts as pin B of
+dsm_xnor2_2, on which the Booth netlist puts every select and sign line. Until the
+adder is drawn, its sink counts as the largest input of the library, pin A of
+dsm_xnor2_2. The wire is that of the sign line A[1] in the routed Booth selection,
+at a margin of 1.5.
 
 The figures of the load index are listed below. They come from ``make lib`` and are
-printed in the header of each Liberty file.
+printed in the header of each Liberty file, except the wire, which is OpenSTA's
+``report_net`` on the block that ``make block`` routed.
 
 =================================  ===========================================
 Item                               Value (fF)
 =================================  ===========================================
 One dsm_inv_2 input at tt          4.4486
-Larger dsm_xnor2_2 input (A)       4.1478
-Heaviest net                       49.279 = 9 x 4.1478 + 4.4486 + 1.5 x 5.0
-Load index                         4.4486, 8.8973, 17.795, 35.589, 71.178
-``max_capacitance``                71.178, the top of the index
+dsm_xnor2_2 input B at tt          9.4387
+Largest input, dsm_xnor2_2 A       13.579
+Routed wire of A[1]                17.324
+Heaviest net                       124.51 = 9 x 9.4387 + 13.579 + 1.5 x 17.324
+Load index                         2.5431, 6.7270, 17.795, 47.071, 124.51
+``max_capacitance``                124.51, the top of the index
 =================================  ===========================================
 
-With a ratio of 2 the top is 16 dsm_inv_2 inputs, 44 % above the heaviest net.
-Once the heaviest net passes 16 inputs, the ratio grows so that the top meets it.
-Counting the XNOR sinks at their measured capacitance took the heaviest net down
-from the 51.986 fF of the previous release, and the load index did not move.
+The heaviest net grew from 49.279 fF in the previous release, because the XNOR was
+sized to the drive rule and its B input rose from 2.41 to 9.44 fF, and because the
+routed wire of the sign line, with its output port, is 17.324 fF against the 5 fF
+that the index assumed before a block was routed. The routed A[1] carries
+113.107 fF at tt, 0.908 of ``max_capacitance``, the worst ratio that ``make block``
+prints.
 
 4.2 Input Slews
 ~~~~~~~~~~~~~~~
@@ -126,31 +131,35 @@ at tt. The middle point is the reference slew, the mean of the rising and fallin
 slews at a stage input of the chain of section 3, which is the slew that a
 dsm_inv_2 sees in a fan-out-of-four path. The top must be at least the slowest
 output slew of the table at the largest load, so that a cell at its table edge can
-drive another inside its table. The characteriser starts the top at 1.5 times the
-reference slew times the ratio of the top load to the middle load, and raises it to
-1.25 times the slowest output slew if that is larger, at most three times.
+drive another inside its table. The characteriser starts the top at 8 reference
+slews, which finding D1 of the Design Review of the dsm Architecture chose to cover
+a cell at the limit of the drive rule, and raises it to 1.25 times the slowest
+output slew if that is larger, at most three times. ``make lib`` prints each
+round and the number of rounds that it ran.
 
-The slew figures are listed below, from ``make lib``. At both corners the first
-top was short of the slowest output slew, which is that of dsm_xnor2_2, whose output
-is driven through a transmission gate from a single-finger inverter. One raise
-covered it at each corner, and the second round of arcs confirmed the new top.
+The slew figures are listed below, from ``make lib``. At both corners the first top
+was short of the slowest output slew at the top load, so a second round of arcs ran.
+The first top was chosen for a top load near 71 fF, and at the 124.51 fF of this
+release even dsm_inv_2 is near it or past it: its rising slew at the top load is
+4028.6 ns at ss. The slowest output slew there is the rising edge of dsm_and2_2 at
+tt and that of dsm_xor2_2 at ss. The case that holds the committed Liberty to one round,
+``char-6.15`` of ``tests/char.test``, fails and stands in ``tests/misses``.
 
 ==========================  ================================  ================================
 Item                        tt_025C_0v50 (ns)                 ss_025C_0v50 (ns)
 ==========================  ================================  ================================
 Reference slew              132.53                            403.80
 Reference delay             171.91                            567.12
-First top                   795.21                            2422.8
-Slowest output slew there   2440                              7977
-Slew index after the raise  5.7590, 27.627, 132.53,           16.353, 81.261, 403.80,
-                            635.80, 3050.1                    2006.6, 9971.0
-Slowest output slew there   2593                              8190
-``max_transition``          3050.1                            9971.0
+First top                   1060.2                            3230.4
+Slowest output slew there   1291                              4058
+Slew index after the raise  10.887, 37.986, 132.53,           32.142, 113.93, 403.80,
+                            462.42, 1613.4                    1431.2, 5073.0
+Slowest output slew there   1293                              4058
+``max_transition``          1613.4                            5073.0
 ==========================  ================================  ================================
 
-The raise moved the slew index of both Liberty files, so both were written again.
-The middle point is the reference slew, so the entries at the specify point of the
-inverter did not change.
+The middle point is the reference slew, so the entries at the specify point do not
+move with the raise.
 
 5. Definitions
 --------------
@@ -199,14 +208,18 @@ Cell             Input (fF)  Rise delay  Fall delay  Rise slew   Leakage
                              (ns)        (ns)        (ns)        (pW)
 ===============  ==========  ==========  ==========  ==========  ==========
 dsm_inv_2        4.4486      232.14      109.02      193.25      2.8737
-dsm_xnor2_2      4.1478      660.37      393.52      659.79      4.8005
-dsm_and2_2       4.4005      381.04      359.45      390.09      7.4035
+dsm_buf_4        3.0036      216.61      248.56      109.53      6.1227
+dsm_xnor2_2      13.579      357.70      255.90      315.09      17.926
+dsm_xor2_2       4.0906      496.12      491.47      198.38      7.6747
+dsm_and2_2       3.5638      292.13      360.85      231.18      11.611
 ===============  ==========  ==========  ==========  ==========  ==========
 
-The pass-transistor cells are 1.6 to 3.6 times slower than the inverter, because
-their output is driven through a transmission gate, a pass nfet or a series pair
-from single-finger inverters, and the XNOR's slowest arc, from B, crosses two
-inverters first.
+Sized to the drive rule, the XNOR's slowest arc, from B, is 1.5 times the inverter's
+rise delay, against 2.8 times before, at the price of 2.7 times its area and 3.3
+times its largest input capacitance. The XOR is the slowest cell at the specify
+point, because its core keeps the least widths and its output inverter waits for
+the core's pass node. Its drive ratio stays within the rule, since the output
+inverter alone sets the slope against the load.
 
 8. Checks of the Figures
 ------------------------
@@ -234,23 +247,25 @@ Figures tables of the datasheets  every entry read again from the committed
                                   Liberty by the readers of the suite
 ================================  ==================================================
 
-The sizing and levels figures are checked in ``tests/sizing.test`` and
-``tests/levels.test``, as listed below.
+The sizing, drive and levels figures are checked in ``tests/sizing.test``,
+``tests/drive.test`` and ``tests/levels.test``, as listed below.
 
 ================================  ==================================================
 Figure                            Compared with
 ================================  ==================================================
 VM of the dsm_inv_2 table at tt   a bisection of operating points, within 2 mV
-Stack current of the dsm_and2_2   an operating point of the stack alone, set by its
-table at tt                       own parameter line, within 0.5 %
+Drive slope of dsm_inv_2 at tt    two transients of the extracted inverter at the
+                                  two largest loads and the middle slew, rise and
+                                  fall within 10 % of the committed table
+                                  (``tests/drive.test``, drive-5.1)
 ``swing_pct`` of the levels       ideal stand-in cells with known levels, a weak
 benches                           vector first and last, 1 mV either side of 90 %
 ================================  ==================================================
 
-One of these cases fails and stands in ``tests/misses``. At ss the 0.42 um pfets
-leak 0.53 times what the width scaling of the 1 um figure gives, so the hand
-calculation misses the Liberty figure of the state with A high, which the signoff
-check ``arcs`` confirms.
+Two cases of the suites fail and stand in ``tests/misses``. One is the slew case
+of section 4.2. In the other, the 0.42 um pfets leak at ss 0.53 times what the
+width scaling of the 1 um figure gives, so the hand calculation misses the Liberty
+figure of the state with A high, which the signoff check ``arcs`` confirms.
 
 9. Run Time
 -----------
@@ -283,3 +298,48 @@ sizing driver made 15 runs, one for each cell and corner, where the inverter-onl
 bench before it made 19 runs for one cell in 126 s. The routed block's stage
 includes its 65,536 operand pairs in Icarus on the routed netlist, and ``make
 booth`` runs them on the gate-level netlist.
+
+10. Drive
+---------
+
+The number at the end of a logic cell's name is the strength of its output stage.
+The drive resistance of an arc is the slope of its delay table between the two
+largest loads, at the middle input slew. A cell of drive N must have, for every arc
+and both output edges at tt and ss, a drive resistance of at most 1.25 x (2 / N)
+times that of dsm_inv_2 on the same edge (the architecture, section 3.4). The
+characteriser takes the slope of each side state from its own measured delays,
+before it chooses the slowest state for the Liberty table, and compares the
+greatest, so that a state that misses cannot hide behind a slower state whose
+table passes (finding D3 of the Design Review of the dsm Architecture).
+
+``make lib`` writes the ratios below into ``doc/dsm_drive.rst``, and the signoff
+check ``rebuilt`` holds the committed table to a fresh build. Each row is the worst
+side state of one arc, edge and corner.
+
+.. include:: dsm_drive.rst
+   :start-after: .. table-start
+   :end-before: .. table-end
+
+Every logic cell meets the rule in the run of this release. The worst ratio of each
+cell is listed below, from the same table.
+
+===============  =====  ======  =======================
+Cell             Drive  Limit   Worst ratio
+===============  =====  ======  =======================
+dsm_inv_2        2      1.250   1.000, the reference
+dsm_buf_4        4      0.625   0.579, A to Y fall, tt
+dsm_xnor2_2      2      1.250   1.139, A to Y fall, tt
+dsm_xor2_2       2      1.250   1.164, B to Y fall, tt
+dsm_and2_2       2      1.250   1.197, A to Y fall, ss
+===============  =====  ======  =======================
+
+The falling edge is the harder one for every cell, because dsm_inv_2 has 2.40 um of
+nfet against 0.84 um of pfet. dsm_xnor2_2 and dsm_and2_2 meet the rule by their
+widths alone, with no output inverter, because their outputs are the pass nodes
+that the swing rows and the AND's planted fault read (finding D2). The sizing
+driver sizes every logic cell to a bound of 1.2 (0.6 for the buffer), four percent
+inside the rule, with a drive bench beside each levels bench, and each cell's
+sizing table shows the sweep. A cell that misses the rule stands in
+``signoff/pending`` as ``plan:drive:CELL`` with its worst ratio, and
+``tests/drive.test`` (drive-6.7) holds the pending list to the committed table.
+
