@@ -2,37 +2,24 @@
 # buf4_sizing.tcl  Sizing bounds of dsm_buf_4
 # =============================================================================
 
-sizing::cell dsm_buf_4 {
+sizing::swing_cell dsm_buf_4 {
     deck           bench/buf4_sizing.sp
     table          cells/dsm_buf_4/sizing.rst
     swept          wp_in
     names          {wp_out "Wp output" wn "Wn" wp_in "Wp input"}
     fixed          {wn 1.200 wp_out 0.420}
-    figures        {vdd_mv high_mv low_mv swing_pct}
-    rule           {$swing_pct >= 90.0}
-    rule_corners   {tt ss ff sf fs}
-    rule_text      "keeps the swing at 90 % or more"
     drive {
         deck    bench/buf4_drive.sp
         corners {tt ss}
         rule    {$rise_ratio <= 0.6 && $fall_ratio <= 0.6}
         text    "keeps the rise and fall drive ratios at 0.6 or less"
     }
-    full           {$swing_pct >= 90.0}
     full_text      "Levels are full when the swing, the least of the high level and VDD less the low level over both vectors, is at least 90 % of VDD."
-    sweep_columns  {
-        {"Swing (%)" {$swing_pct} "%.2f"}
-    }
-    corner_columns {
-        {"High (mV)" {$high_mv}   "%.1f"}
-        {"Low (mV)"  {$low_mv}    "%.3f"}
-        {"Swing (%)" {$swing_pct} "%.2f"}
-    }
     devices        {wn {XN0 XN1A XN1B XN1C XN1D} wp_in {XP0} wp_out {XP1A XP1B XP1C XP1D}}
     layout         {wn nfet_width wp_in input_pfet_width wp_out output_pfet_width}
     words {
-dsm_buf_4 is an input inverter of one dsm_inv_2 finger followed by an output
-inverter of four, twice the fingers of dsm_inv_2, for drive 4 under section 3.4 of
+dsm_buf_4 is an input inverter of one finger followed by an output inverter of
+four dsm_inv_2 fingers, twice those of dsm_inv_2, for drive 4 under section 3.4 of
 the architecture. Its limit is 1.25 x 2 / 4 = 0.625 times the drive resistance of
 dsm_inv_2, and the sizing bound is 0.6, four percent inside. The output inverter
 meets it on the rising edge with the dsm_inv_2 finger. Its falling edge waits on the

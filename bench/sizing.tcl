@@ -21,6 +21,30 @@ namespace eval sizing {
 # Cells
 # -----------------------------------------------------------------------------
 
+# Bounds that every cell held to full swing shares
+namespace eval sizing {
+    variable swing_bounds {
+        figures        {vdd_mv high_mv low_mv swing_pct}
+        rule           {$swing_pct >= 90.0}
+        rule_corners   {tt ss ff sf fs}
+        rule_text      "keeps the swing at 90 % or more"
+        full           {$swing_pct >= 90.0}
+        sweep_columns  {
+            {"Swing (%)" {$swing_pct} "%.2f"}
+        }
+        corner_columns {
+            {"High (mV)" {$high_mv}   "%.1f"}
+            {"Low (mV)"  {$low_mv}    "%.3f"}
+            {"Swing (%)" {$swing_pct} "%.2f"}
+        }
+    }
+}
+
+proc sizing::swing_cell {name spec} {
+    variable swing_bounds
+    cell $name [dict merge $swing_bounds $spec]
+}
+
 # Each bench/*_sizing.tcl calls this with its cell's deck and bounds.
 proc sizing::cell {name spec} {
     variable cells

@@ -2,32 +2,19 @@
 # xnor2_sizing.tcl  Sizing bounds of dsm_xnor2_2
 # =============================================================================
 
-sizing::cell dsm_xnor2_2 {
+sizing::swing_cell dsm_xnor2_2 {
     deck           bench/xnor2_sizing.sp
     table          cells/dsm_xnor2_2/sizing.rst
     swept          wn
     names          {wn "Wn" wp_an "Wp AN" wp "Wp path"}
     fixed          {wp_an 0.420 wp 0.420}
-    figures        {vdd_mv high_mv low_mv swing_pct}
-    rule           {$swing_pct >= 90.0}
-    rule_corners   {tt ss ff sf fs}
-    rule_text      "keeps the swing at 90 % or more"
     drive {
         deck    bench/xnor2_drive.sp
         corners {tt ss}
         rule    {$rise_ratio <= 1.2 && $fall_ratio <= 1.2}
         text    "keeps the rise and fall drive ratios at 1.2 or less"
     }
-    full           {$swing_pct >= 90.0}
     full_text      "Levels are full when the swing, the least of the high level and VDD less the low level over the four vectors, is at least 90 % of VDD."
-    sweep_columns  {
-        {"Swing (%)" {$swing_pct} "%.2f"}
-    }
-    corner_columns {
-        {"High (mV)" {$high_mv}   "%.1f"}
-        {"Low (mV)"  {$low_mv}    "%.3f"}
-        {"Swing (%)" {$swing_pct} "%.2f"}
-    }
     devices        {wp_an {XP0A XP0B}
                     wn {XN0A XN0B XN1A XN1B XN1C XN1D XN2A XN2B XN2C XN2D XN3A XN3B XN3C XN3D XN4A XN4B XN4C XN4D}
                     wp {XP1A XP1B XP1C XP1D XP2A XP2B XP2C XP2D XP3A XP3B XP3C XP3D XP4A XP4B XP4C XP4D}}

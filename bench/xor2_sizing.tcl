@@ -2,33 +2,20 @@
 # xor2_sizing.tcl  Sizing bounds of dsm_xor2_2
 # =============================================================================
 
-sizing::cell dsm_xor2_2 {
+sizing::swing_cell dsm_xor2_2 {
     deck           bench/xor2_sizing.sp
     table          cells/dsm_xor2_2/sizing.rst
     swept          wpass
     names          {wpass "W pass" wn_inv "Wn inverter" wp_inv "Wp inverter"
                     wn_out "Wn output" wp_out "Wp output"}
     fixed          {wn_inv 1.200 wp_inv 0.420 wn_out 1.200 wp_out 0.420}
-    figures        {vdd_mv high_mv low_mv swing_pct}
-    rule           {$swing_pct >= 90.0}
-    rule_corners   {tt ss ff sf fs}
-    rule_text      "keeps the swing at 90 % or more"
     drive {
         deck    bench/xor2_drive.sp
         corners {tt ss}
         rule    {$rise_ratio <= 1.2 && $fall_ratio <= 1.2}
         text    "keeps the rise and fall drive ratios at 1.2 or less"
     }
-    full           {$swing_pct >= 90.0}
     full_text      "Levels are full when the swing, the least of the high level and VDD less the low level over the four vectors, is at least 90 % of VDD."
-    sweep_columns  {
-        {"Swing (%)" {$swing_pct} "%.2f"}
-    }
-    corner_columns {
-        {"High (mV)" {$high_mv}   "%.1f"}
-        {"Low (mV)"  {$low_mv}    "%.3f"}
-        {"Swing (%)" {$swing_pct} "%.2f"}
-    }
     devices        {wn_inv {XN0 XN1 XN2} wp_inv {XP0 XP1 XP2} wpass {XN3 XP3 XN4 XP4}
                     wn_out {XN5A XN5B} wp_out {XP5A XP5B}}
     layout         {wn_inv inverter_nfet_width wp_inv inverter_pfet_width wpass pass_width

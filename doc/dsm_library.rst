@@ -334,7 +334,11 @@ dsm_and2_2       2      1.250   1.197, A to Y fall, ss
 ===============  =====  ======  =======================
 
 The falling edge is the harder one for every cell, because dsm_inv_2 has 2.40 um of
-nfet against 0.84 um of pfet. dsm_xnor2_2 and dsm_and2_2 meet the rule by their
+nfet against 0.84 um of pfet. Read from the tables of the previous release's
+Liberty (commit c7edcf9), the first dsm_xnor2_2 had a falling drive resistance of
+10.1 times that of dsm_inv_2 at tt and 13.8 times at ss, and the first dsm_and2_2
+6.9 and 10.8 times, against rising ratios of 3.3 and 1.7 at tt. Those tables hold
+the slowest side state only, so these are not the rule's ratios of each state. dsm_xnor2_2 and dsm_and2_2 meet the rule by their
 widths alone, with no output inverter, because their outputs are the pass nodes
 that the swing rows and the AND's planted fault read (finding D2). The sizing
 driver sizes every logic cell to a bound of 1.2 (0.6 for the buffer), four percent

@@ -327,6 +327,14 @@ test liberty-6.3 {the AND figures table gives the committed Liberty figures} -bo
     figures_against_liberty dsm_and2_2
 } -result {21 {}}
 
+test liberty-6.6 {the buffer figures table gives the committed Liberty figures} -body {
+    figures_against_liberty dsm_buf_4
+} -result {12 {}}
+
+test liberty-6.7 {the XOR figures table gives the committed Liberty figures} -body {
+    figures_against_liberty dsm_xor2_2
+} -result {21 {}}
+
 test liberty-6.4 {a figure the reader does not know fails} -body {
     liberty_figure tt_025C_0v50 dsm_inv_2 "Rise delay to A"
 } -returnCodes error -result {no figure 'Rise delay to A'}

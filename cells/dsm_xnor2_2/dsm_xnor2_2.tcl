@@ -217,7 +217,7 @@ proc dsm_xnor2_2 {} {
     # B
     # -------------------------------------------------------------------------
 
-    # gates of the BN inverter joined by a bar over TG2, pin on track row 9
+    # gates of the BN inverter joined by a bar over TG2, pin on track row 10
     foreach i {11 16 17 18} {
         dsm::rect poly $g($i) [expr {$nbot - $cap}] [expr {$g($i) + 0.15}] [expr {$ptop + $cap}]
     }
