@@ -272,32 +272,32 @@ figure of the state with A high, which the signoff check ``arcs`` confirms.
 
 The library and its first block must be rebuilt and checked within 60 minutes on a
 machine of 2 cores. The run below is ``taskset -c 0,1 bash .ci/run`` on a clean
-clone of commit 661395d with an empty HOME, on 20 December 2026, with ``nproc``
+clone of commit ed61a7c with an empty HOME, on 21 December 2026, with ``nproc``
 giving 2. Each figure is the wall time that the stage printed.
 
-==================================  ==========
-Stage                               Wall (s)
-==================================  ==========
-Packages and tools                  4
-``make all``                        311
-of which characterisation (lib)     264
-of which the routed block           37
-``make test``, tcltest suites       52
-``make corners``                    50
-``make sizing``                     75
-``make booth``                      12
-``make signoff``                    30
-Whole run                           534
-==================================  ==========
+==================================  ==========  =====================
+Stage                               Wall (s)    Plan, release (min)
+==================================  ==========  =====================
+Packages and tools                  12
+``make all``                        724
+of which characterisation (lib)     624         18
+of which the routed block           80          3
+``make test``, tcltest suites       85          3
+``make corners``                    132         3
+``make sizing``                     466         5
+``make booth``                      21
+``make signoff``                    69          6
+Whole run                           1509        53
+==================================  ==========  =====================
 
-The characteriser made 38 ngspice runs: a reference chain and four pin decks at
-each corner, and two rounds of arc decks for the raise of section 4.2. Every arc
-deck of dsm_xnor2_2 ran twice in each round, because its output had not settled
-within the first window, which is set by the inverter's reference delay. The
-sizing driver made 15 runs, one for each cell and corner, where the inverter-only
-bench before it made 19 runs for one cell in 126 s. The routed block's stage
-includes its 65,536 operand pairs in Icarus on the routed netlist, and ``make
-booth`` runs them on the gate-level netlist.
+The characteriser made 46 ngspice runs: a reference chain and six pin decks at
+each corner, and two rounds of eight arc decks at each corner, because the first
+slew top was short at both corners (section 4.2). The sizing driver made 33 runs, a levels run of each
+logic cell at five corners and a drive run of the four sized cells at tt and ss.
+The drive runs are transients of every sensitising state at two loads over 31
+widths, and they take most of the stage, which is past its plan of 5 minutes. The
+routed block's stage includes its 65,536 operand pairs in Icarus on the routed
+netlist, and ``make booth`` runs them on the gate-level netlist.
 
 10. Drive
 ---------
