@@ -19,6 +19,7 @@ dsm_xnor2_2 drive bench
 
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include build/extracted/dsm_inv_2.spice
+.include bench/drive_reference.sp
 
 * -----------------------------------------------------------------------------
 * Circuits
@@ -37,41 +38,12 @@ XN4A  y   an  bn    vgnd  sky130_fd_pr__nfet_01v8_lvt  W={wn}     L=0.15  m=4
 XP4A  y   a   bn    vpwr  sky130_fd_pr__pfet_01v8      W={wp}     L=0.15  m=4
 .ends xnor2
 
-.subckt fanout a vpwr vgnd
-X1    a   y1  vpwr  vgnd  vpwr  vgnd  dsm_inv_2
-X2    a   y2  vpwr  vgnd  vpwr  vgnd  dsm_inv_2
-X3    a   y3  vpwr  vgnd  vpwr  vgnd  dsm_inv_2
-.ends fanout
-
-* -----------------------------------------------------------------------------
-* Reference slew
-* -----------------------------------------------------------------------------
-
-* Four dsm_inv_2 stages from an ideal step, each with a fan-out of four, so
-* that the last has the slew of a long chain
-Vpwr   vpwr    0  {vdd}
-Vmid   mid     0  {vdd / 2}
-Vlow   low     0  {vdd / 5}
-Vhigh  high    0  {vdd * 4 / 5}
-Vstep  step    0  pulse(0 {vdd} 1n 1n 1n {half} {2 * half})
-Xc1    step    c1  vpwr  0  vpwr  0  dsm_inv_2
-Xc1l   c1      vpwr  0  fanout
-Xc2    c1      c2  vpwr  0  vpwr  0  dsm_inv_2
-Xc2l   c2      vpwr  0  fanout
-Xc3    c2      c3  vpwr  0  vpwr  0  dsm_inv_2
-Xc3l   c3      vpwr  0  fanout
-Xc4    c3      c4  vpwr  0  vpwr  0  dsm_inv_2
-Xc4l   c4      vpwr  0  fanout
-
 * -----------------------------------------------------------------------------
 * Cases
 * -----------------------------------------------------------------------------
 
 * Each sensitising state of each input has two cells, under 8 and 16 dsm_inv_2
-* inputs, the two largest loads of the load index.
-Vin    in      0  pulse(0 {vdd} 1n {ramp} {ramp} {half} {2 * half})
-Xref1  in      out1_ref  vpwr  0  vpwr  0  dsm_inv_2
-Xref2  in      out2_ref  vpwr  0  vpwr  0  dsm_inv_2
+* inputs, as the reference of bench/drive_reference.sp.
 Xa01   in      0         out1_a0  vpwr  0  xnor2
 Xa02   in      0         out2_a0  vpwr  0  xnor2
 Xa11   in      vpwr      out1_a1  vpwr  0  xnor2
@@ -80,8 +52,6 @@ Xb01   0       in        out1_b0  vpwr  0  xnor2
 Xb02   0       in        out2_b0  vpwr  0  xnor2
 Xb11   vpwr    in        out1_b1  vpwr  0  xnor2
 Xb12   vpwr    in        out2_b1  vpwr  0  xnor2
-Cref1  out1_ref  0  35.589f
-Cref2  out2_ref  0  71.178f
 Ca01   out1_a0   0  35.589f
 Ca02   out2_a0   0  71.178f
 Ca11   out1_a1   0  35.589f
