@@ -3,10 +3,11 @@ dsm_buf_4 drive bench
 * buf4_drive.sp  Drive of the dsm_buf_4 circuit against dsm_inv_2
 * =============================================================================
 
-* bench/sizing.tcl sets the corner, the model path, the fixed widths and the
-* widths of wp_in. Every input is a straight ramp at the slew of the extracted
-* dsm_inv_2 with a fan-out of four, the middle slew of the characteriser's
-* index, and the extracted dsm_inv_2 is the reference.
+* bench/sizing.tcl sets the corner, the model path, the fixed widths, the
+* widths of wp_in to scan, the least width and the bound. Every input is a
+* straight ramp at the slew of the extracted dsm_inv_2 with a fan-out of four,
+* the middle slew of the characteriser's index, and the extracted dsm_inv_2 is
+* the reference.
 .option gmin=1e-15
 .temp   25
 
@@ -51,6 +52,8 @@ Ca2    out2_a    0  71.178f
 set cases  = ( a )
 set swept  = wp_in
 set widths = ( 1.20 )
+set bound  = 0.6
+set least  = 0.42
 .endc
 
 .include bench/drive_control.sp

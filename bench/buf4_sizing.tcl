@@ -11,7 +11,7 @@ sizing::swing_cell dsm_buf_4 {
     drive {
         deck    bench/buf4_drive.sp
         corners {tt ss}
-        rule    {$rise_ratio <= 0.6 && $fall_ratio <= 0.6}
+        bound   0.6
         text    "keeps the rise and fall drive ratios at 0.6 or less"
     }
     full_text      "Levels are full when the swing, the least of the high level and VDD less the low level over both vectors, is at least 90 % of VDD."

@@ -58,7 +58,7 @@ proc sizing::cell {name spec} {
         }
     }
     if {[dict exists $spec drive]} {
-        foreach key {deck corners rule text} {
+        foreach key {deck corners bound text} {
             if {![dict exists $spec drive $key]} {
                 error "sizing: $name has a drive bench without '$key'"
             }
@@ -93,6 +93,10 @@ proc sizing::drive {name key} {
     variable cells
     if {![dict exists $cells $name drive]} {
         return {}
+    }
+    if {$key eq "rule"} {
+        set bound [dict get $cells $name drive bound]
+        return "\$rise_ratio <= $bound && \$fall_ratio <= $bound"
     }
     return [dict get $cells $name drive $key]
 }
@@ -143,8 +147,10 @@ proc sizing::holds {expression row} {
 }
 
 # Gives the index of the least width that meets the rule at every rule corner,
-# whatever the order of the widths.
-proc sizing::choose {name sweeps} {
+# whatever the order of the widths. The drive rule is read from the sweeps'
+# own drive figures, or, where a search ran, from the widths that it ran, and
+# a width that it did not run does not meet.
+proc sizing::choose {name sweeps {searched {}}} {
     set rule    [spec $name rule]
     set corners [spec $name rule_corners]
     set chosen ""
@@ -167,7 +173,7 @@ proc sizing::choose {name sweeps} {
             }
             set meets [expr {$meets && [holds $rule [lindex $pair 1]]}]
         }
-        set meets [expr {$meets && [drive_holds $name $sweeps $index]}]
+        set meets [expr {$meets && [drive_holds $name $sweeps $index $searched]}]
         if {$meets && ($chosen eq "" || $width < [lindex $points $chosen 0])} {
             set chosen $index
         }
@@ -185,9 +191,20 @@ proc sizing::choose {name sweeps} {
 }
 
 # The drive rule at every drive corner, for the width of one index
-proc sizing::drive_holds {name sweeps index} {
+proc sizing::drive_holds {name sweeps index {searched {}}} {
     set width [lindex [dict get $sweeps [lindex [spec $name rule_corners] 0]] $index 0]
     foreach corner [drive $name corners] {
+        if {[dict size $searched]} {
+            if {![dict exists $searched $corner]} {
+                error "sizing: $name has no drive search at $corner"
+            }
+            set key [format %.3f $width]
+            if {![dict exists $searched $corner $key]
+                    || ![holds [drive $name rule] [dict get $searched $corner $key]]} {
+                return 0
+            }
+            continue
+        }
         if {![dict exists $sweeps $corner]} {
             error "sizing: $name has no sweep at $corner"
         }
@@ -213,6 +230,133 @@ proc sizing::failing_corners {name rows} {
 }
 
 # -----------------------------------------------------------------------------
+# Drive search
+# -----------------------------------------------------------------------------
+
+# A drive run takes a transient a width, so each drive corner scans upward
+# from a start width and stops at the first width within the bound. The scan
+# assumes nothing of the shape of the ratios, which rise again at wide
+# widths. The drive corners run in rounds: a corner that stopped below the
+# least width that the other corners and the levels rule allow scans on from
+# there, until every drive corner meets at one width.
+
+# Checks the points of one scan from start. Gives 1 if the last width met.
+proc sizing::scan_met {widths start rule points} {
+    if {![llength $points]} {
+        error "sizing: the drive run printed no width"
+    }
+    set index $start
+    set last [expr {[llength $points] - 1}]
+    foreach point $points {
+        lassign $point width row
+        if {$index >= [llength $widths]} {
+            error "sizing: the drive run went on past the greatest width, to $width um"
+        }
+        if {abs($width - [lindex $widths $index]) > 1e-9} {
+            error "sizing: the drive run ran $width um where the scan needs [lindex $widths $index] um"
+        }
+        set met [holds $rule $row]
+        if {$met && $index - $start < $last} {
+            error "sizing: the drive run went on past $width um, which is within the bound"
+        }
+        incr index
+    }
+    if {!$met && $index < [llength $widths]} {
+        error "sizing: the drive run stopped at [lindex $points end 0] um, which is past the bound"
+    }
+    return $met
+}
+
+# The levels rule at every rule corner, for the width of one index
+proc sizing::levels_hold {name sweeps index} {
+    set first [lindex [spec $name rule_corners] 0]
+    foreach corner [spec $name rule_corners] {
+        if {![dict exists $sweeps $corner]} {
+            error "sizing: $name has no sweep at $corner"
+        }
+        set pair [lindex [dict get $sweeps $corner] $index]
+        if {[lindex $pair 0] != [lindex [dict get $sweeps $first] $index 0]} {
+            error "sizing: $name: the sweeps at $first and $corner differ in width"
+        }
+        if {![holds [spec $name rule] [lindex $pair 1]]} {
+            return 0
+        }
+    }
+    return 1
+}
+
+# first gives the scans of round 0, and run_scans those of each later round
+# from a dict of cell to corner to start index. Both are cell to corner to
+# points. Gives cell to corner to every point run, in order.
+proc sizing::drive_search {names widths sweeps first run_scans} {
+    set starts [dict create]
+    foreach name $names {
+        foreach corner [drive $name corners] {
+            dict set starts $name $corner 0
+        }
+    }
+    set evaluated [dict create]
+    set scans $first
+    for {set round 0} {[dict size $starts]} {incr round} {
+        if {$round > 0} {
+            set scans [{*}$run_scans $starts]
+        }
+        set next [dict create]
+        dict for {name corners} $starts {
+            set stop 0
+            dict for {corner start} $corners {
+                if {![dict exists $scans $name $corner]} {
+                    error "sizing: $name has no drive scan at $corner"
+                }
+                set points [dict get $scans $name $corner]
+                if {[catch {scan_met $widths $start [drive $name rule] $points} met]} {
+                    error "sizing: $name at $corner ([drive $name deck]): $met"
+                }
+                if {!$met} {
+                    error "sizing: $name: no [label $name [spec $name swept]] from [lindex $widths $start]\
+                        to [lindex $widths end] um [drive $name text] at $corner"
+                }
+                dict set evaluated $name $corner [concat \
+                    [expr {[dict exists $evaluated $name $corner] ? [dict get $evaluated $name $corner] : {}}] \
+                    [lmap point $points {concat $point $round}]]
+                set stop [expr {max($stop, $start + [llength $points] - 1)}]
+            }
+
+            # least width from the highest stop that keeps the levels rule
+            set candidate $stop
+            while {![levels_hold $name [dict get $sweeps $name] $candidate]} {
+                incr candidate
+                if {$candidate >= [llength $widths]} {
+                    error "sizing: $name: no [label $name [spec $name swept]] from [lindex $widths $stop]\
+                        to [lindex $widths end] um [spec $name rule_text] at\
+                        [join [spec $name rule_corners] {, }]"
+                }
+            }
+            foreach corner [drive $name corners] {
+                set last [lindex [dict get $evaluated $name $corner] end 0]
+                if {abs($last - [lindex $widths $candidate]) > 1e-9} {
+                    dict set next $name $corner $candidate
+                }
+            }
+        }
+        set starts $next
+    }
+    return $evaluated
+}
+
+# Width to figures of the points run at each drive corner
+proc sizing::evaluated_rows {evaluated} {
+    set rows [dict create]
+    dict for {corner points} $evaluated {
+        dict set rows $corner [dict create]
+        foreach point $points {
+            dict set rows $corner [format %.3f [lindex $point 0]] [lindex $point 1]
+        }
+    }
+    return $rows
+}
+
+# -----------------------------------------------------------------------------
 # Deck and output
 # -----------------------------------------------------------------------------
 
@@ -228,7 +372,7 @@ proc sizing::replace_line {text pattern line what} {
 
 # The deck sweeps its own parameter over the list of its foreach line, or of
 # its widths variable where a shared control block runs the loop.
-proc sizing::fill_deck {text library corner fixed widths} {
+proc sizing::fill_deck {text library corner fixed widths {extra {}}} {
     variable root
     set text [replace_line $text {^\.lib[ \t]+[^ \t\n]+[ \t]+[^ \t\n]+[ \t]*$} ".lib \"$library\" $corner" .lib]
 
@@ -245,6 +389,9 @@ proc sizing::fill_deck {text library corner fixed widths} {
         set text [replace_line $text "^\\.param\[ \\t\]+$parameter\[ \\t\]*=.*\$" \
             ".param $parameter = $value" $parameter]
     }
+    dict for {name value} $extra {
+        set text [replace_line $text "^\[ \\t\]*set\[ \\t\]+$name\[ \\t\]*=.*\$" "set $name = $value" "set $name"]
+    }
     if {[regexp -line {^[ \t]*set[ \t]+widths[ \t]*=} $text]} {
         return [replace_line $text {^[ \t]*set[ \t]+widths[ \t]*=.*$} "set widths = ( $widths )" "set widths"]
     }
@@ -252,7 +399,9 @@ proc sizing::fill_deck {text library corner fixed widths} {
 }
 
 # Gives a list of {width figures} pairs, one a swept width, in the order run.
-proc sizing::parse_sweep {text names widths} {
+# A sweep runs every width in order; a search runs some of them, in the order
+# that scan_met checks.
+proc sizing::parse_sweep {text names widths {search 0}} {
     foreach line [split $text \n] {
         if {[regexp {^\s*meas.*failed!?\s*$} $line]} {
             error "sizing: the output never switched, '[string trim $line]'"
@@ -262,20 +411,29 @@ proc sizing::parse_sweep {text names widths} {
         error "sizing: $figures"
     }
     set printed [dict get $figures width]
-    if {[llength $printed] != [llength $widths]} {
+    if {!$search && [llength $printed] != [llength $widths]} {
         error "sizing: [llength $printed] of [llength $widths] widths ran"
     }
     foreach name $names {
         set count [llength [dict get $figures $name]]
-        if {$count != [llength $widths]} {
-            error "sizing: $name printed $count times for [llength $widths] widths"
+        if {$count != [llength $printed]} {
+            error "sizing: $name printed $count times for [llength $printed] widths"
         }
     }
     set points {}
-    for {set index 0} {$index < [llength $widths]} {incr index} {
-        set width [lindex $widths $index]
-        if {abs([lindex $printed $index] - $width) > 1e-9} {
-            error "sizing: width $width ran as [lindex $printed $index]"
+    for {set index 0} {$index < [llength $printed]} {incr index} {
+        set width [lindex $printed $index]
+        if {!$search} {
+            if {abs($width - [lindex $widths $index]) > 1e-9} {
+                error "sizing: width [lindex $widths $index] ran as $width"
+            }
+            set width [lindex $widths $index]
+        } else {
+            set found [lsearch -real -exact $widths $width]
+            if {$found < 0} {
+                error "sizing: width $width ran, which is none of the widths given"
+            }
+            set width [lindex $widths $found]
         }
         set row [dict create]
         foreach name $names {
@@ -314,67 +472,105 @@ proc sizing::ngspice_version {} {
 # Runs
 # -----------------------------------------------------------------------------
 
-# One ngspice process a cell, bench and corner sweeps every width, so that the
-# models are read once per run. The drive runs are the longest and start
-# first. Gives a dict of cell to corner to sweep, with the drive figures
-# merged into the level figures of their corner.
-proc sizing::run {names widths limit} {
+# Deck of one run. A drive run scans from the start index, and takes its
+# time base at the least width, so that a width gives the same figures in
+# every round.
+proc sizing::job {kind name corner widths {start 0} {round 0}} {
     variable root
     variable folder
-    variable corners
-    set library [library]
-    set jobs {}
-    foreach kind {drive levels} {
-        foreach name $names {
-            if {$kind eq "drive"} {
-                set deck      [drive $name deck]
-                set figures   {rise_ratio fall_ratio}
-                set run_in    [drive $name corners]
-                set subfolder drive_
-            } else {
-                set deck      [spec $name deck]
-                set figures   [spec $name figures]
-                set run_in    $corners
-                set subfolder ""
-            }
-            if {$deck eq ""} { continue }
-            set template [read_file [file join $root $deck]]
-            foreach corner $run_in {
-                set text [fill_deck $template $library $corner [spec $name fixed] $widths]
-                set path [ngspice::prepare_run [file join $root $folder $name $subfolder$corner] \
-                    [file tail $deck] $text]
-                lappend jobs [list $name $corner $path $deck $figures]
-            }
-        }
+    if {$kind eq "drive"} {
+        set deck    [drive $name deck]
+        set figures {rise_ratio fall_ratio}
+        set run_in  drive_${corner}_$round
+        set extra   [dict create bound [drive $name bound] least [lindex $widths 0]]
+        set widths  [lrange $widths $start end]
+    } else {
+        set deck    [spec $name deck]
+        set figures [spec $name figures]
+        set run_in  $corner
+        set extra   {}
     }
-    if {[catch {ngspice::run_decks [lmap job $jobs {lindex $job 2}] $limit} outputs]} {
+    set text [fill_deck [read_file [file join $root $deck]] [library] $corner [spec $name fixed] \
+        $widths $extra]
+    set path [ngspice::prepare_run [file join $root $folder $name $run_in] [file tail $deck] $text]
+    return [dict create kind $kind name $name corner $corner path $path deck $deck figures $figures \
+        widths $widths]
+}
+
+# Runs the jobs, one core each, and gives each job's points
+proc sizing::run_jobs {jobs limit} {
+    if {[catch {ngspice::run_decks [lmap job $jobs {dict get $job path}] $limit} outputs]} {
         error "sizing: $outputs"
     }
-    set parsed [dict create]
+    set results {}
     set problems {}
     foreach job $jobs {
-        lassign $job name corner path deck figures
-        if {[catch {parse_sweep [dict get $outputs $path] $figures $widths} points]} {
-            lappend problems "$name at $corner ($deck): $points"
-        } else {
-            dict lappend parsed $name,$corner $points
+        dict with job {
+            if {[catch {parse_sweep [dict get $outputs $path] $figures $widths [expr {$kind eq "drive"}]} points]} {
+                lappend problems "$name at $corner ($deck): $points"
+            }
         }
+        lappend results $points
     }
     if {[llength $problems]} {
         error [join $problems \n]
     }
-    set sweeps [dict create]
-    dict for {place runs} $parsed {
-        lassign [split $place ,] name corner
-        set points [lindex $runs end]
-        foreach other [lrange $runs 0 end-1] {
-            set points [lmap point $points extra $other {
-                list [lindex $point 0] [dict merge [lindex $point 1] [lindex $extra 1]]
-            }]
+    return $results
+}
+
+# Later rounds of drive scans
+proc sizing::scan_round {widths limit starts} {
+    variable round
+    incr round
+    set jobs {}
+    dict for {name corners} $starts {
+        dict for {corner start} $corners {
+            lappend jobs [job drive $name $corner $widths $start $round]
         }
-        dict set sweeps $name $corner $points
     }
-    return $sweeps
+    set scans [dict create]
+    foreach job $jobs points [run_jobs $jobs $limit] {
+        dict set scans [dict get $job name] [dict get $job corner] $points
+    }
+    return $scans
+}
+
+# The first round of drive scans runs beside the level sweeps, longest first.
+# Gives cell to corner to sweep, and cell to drive corner to the points that
+# the drive scans ran.
+proc sizing::run {names widths limit} {
+    variable corners
+    variable round 0
+    set jobs {}
+    foreach name $names {
+        foreach corner [drive $name corners] {
+            lappend jobs [job drive $name $corner $widths]
+        }
+    }
+    foreach name $names {
+        foreach corner $corners {
+            lappend jobs [job levels $name $corner $widths]
+        }
+    }
+    set sweeps [dict create]
+    set first  [dict create]
+    foreach job $jobs points [run_jobs $jobs $limit] {
+        dict with job {
+            if {$kind eq "drive"} {
+                dict set first $name $corner $points
+            } else {
+                dict set sweeps $name $corner $points
+            }
+        }
+    }
+    set driven {}
+    foreach name $names {
+        if {[llength [drive $name corners]]} {
+            lappend driven $name
+        }
+    }
+    set searches [drive_search $driven $widths $sweeps $first [list sizing::scan_round $widths $limit]]
+    return [list $sweeps $searches]
 }
 
 # -----------------------------------------------------------------------------
@@ -417,7 +613,7 @@ proc sizing::reflow {text} {
     return [lrange $lines 0 end-1]
 }
 
-proc sizing::format_table {name version sweeps chosen} {
+proc sizing::format_table {name version sweeps chosen searches} {
     variable corners
     variable start
     variable step
@@ -431,6 +627,7 @@ proc sizing::format_table {name version sweeps chosen} {
     set vdd     [format %.2f [expr {$vdd_mv / 1000.0}]]
     set fixed   [spec $name fixed]
     set title   "$name Sizing"
+    set searched [evaluated_rows $searches]
     set words   [string map [list @VDD@ $vdd @START@ [snap $start] \
         @STEP@ [format %.3f $step] @COUNT@ $step_count] [spec $name words]]
 
@@ -446,11 +643,11 @@ proc sizing::format_table {name version sweeps chosen} {
             at $vdd V and 25 C. One ngspice process at each corner sweeps\
             [label $name $parameter] from [snap $start] um in $step_count steps of\
             [format %.3f $step] um, and the least width that [spec $name rule_text] at\
-            [join [spec $name rule_corners] {, }][drive_words $name] is chosen."] \
+            [join [spec $name rule_corners] {, }][drive_words $name] is chosen.[search_words $name]"] \
         "" \
         "2. Width Sweep" "--------------" "" \
         {*}[reflow "Each width up to the chosen one is listed below, at\
-            $rule_corner[fixed_words $name $fixed]."] ""
+            $rule_corner[fixed_words $name $fixed].[searched_words $name]"] ""
     set rows {}
     for {set index 0} {$index <= $chosen} {incr index} {
         lassign [lindex $points $index] step_width row
@@ -458,26 +655,37 @@ proc sizing::format_table {name version sweeps chosen} {
         foreach column [spec $name sweep_columns] {
             lappend entries [cell_value $column $row]
         }
-        foreach corner [drive $name corners] {
-            set drive_row [lindex [dict get $sweeps $corner] $index 1]
-            lappend entries [format %.3f [dict get $drive_row rise_ratio]] \
-                [format %.3f [dict get $drive_row fall_ratio]]
-        }
-        set meets [drive_holds $name $sweeps $index]
+        set meets [drive_holds $name $sweeps $index $searched]
         foreach corner [spec $name rule_corners] {
             set meets [expr {$meets && [holds [spec $name rule] [lindex [dict get $sweeps $corner] $index 1]]}]
         }
         lappend entries [yes_no $meets]
         lappend rows $entries
     }
-    set drive_headings {}
-    foreach corner [drive $name corners] {
-        lappend drive_headings "Rise $corner" "Fall $corner"
-    }
     lappend lines {*}[rst::table [concat Step [list $heading] \
-        [lmap column [spec $name sweep_columns] {lindex $column 0}] $drive_headings Meets] $rows]
+        [lmap column [spec $name sweep_columns] {lindex $column 0}] Meets] $rows]
 
-    lappend lines "" "3. Corners" "----------" "" \
+    set section 3
+    if {[dict size $searches]} {
+        set title "$section. Drive Search"
+        lappend lines "" $title [string repeat - [string length $title]] "" \
+            {*}[reflow "The drive bench ran the widths below at each drive corner, in the\
+                order of its scans."] ""
+        set rows {}
+        dict for {corner points} $searches {
+            foreach point $points {
+                lassign $point point_width row round
+                lappend rows [list $corner $round $point_width \
+                    [format %.3f [dict get $row rise_ratio]] [format %.3f [dict get $row fall_ratio]] \
+                    [yes_no [holds [drive $name rule] $row]]]
+            }
+        }
+        lappend lines {*}[rst::table [list Corner Round $heading Rise Fall "Within bound"] $rows]
+        incr section
+    }
+
+    set title "$section. Corners"
+    lappend lines "" $title [string repeat - [string length $title]] "" \
         {*}[reflow "The chosen width, [label $name $parameter] = $width um[fixed_words $name $fixed],\
             gives these figures at the five process corners. [spec $name full_text]"] "" \
         ".. corners-table" ""
@@ -495,6 +703,27 @@ proc sizing::format_table {name version sweeps chosen} {
         [lmap column [spec $name corner_columns] {lindex $column 0}] [list "Full levels"]]
     lappend lines {*}[rst::table $headings $rows]
     return "[join $lines \n]\n"
+}
+
+# How the drive bench scans, where the cell has one
+proc sizing::search_words {name} {
+    if {![llength [drive $name corners]]} {
+        return ""
+    }
+    return " The drive bench runs a transient a width, so at each drive corner it scans\
+        upward from the least width and stops at the first width within its bound. A\
+        corner that stopped below the width that the other drive corners and the levels\
+        rule allow scans on from that width in a further round, until every drive corner\
+        meets at one width. The scan assumes nothing of the shape of the ratios, which\
+        rise again at wide widths."
+}
+
+proc sizing::searched_words {name} {
+    if {![llength [drive $name corners]]} {
+        return ""
+    }
+    return " A width meets the drive rule only where the drive bench ran it and found it\
+        within the bound at every drive corner (section 3)."
 }
 
 # Drive rule of the sizing words, where the cell has a drive bench
@@ -564,14 +793,15 @@ proc sizing::main {args} {
     set cores   [exec nproc]
     set version [ngspice_version]
     set widths  [widths]
-    set sweeps  [run $names $widths $cores]
+    lassign [run $names $widths $cores] sweeps searches
 
     set problems {}
     foreach name $names {
-        set chosen [choose $name [dict get $sweeps $name]]
+        set search [expr {[dict exists $searches $name] ? [dict get $searches $name] : {}}]
+        set chosen [choose $name [dict get $sweeps $name] [evaluated_rows $search]]
         set table  [spec $name table]
         set channel [open $table w]
-        puts -nonewline $channel [format_table $name $version [dict get $sweeps $name] $chosen]
+        puts -nonewline $channel [format_table $name $version [dict get $sweeps $name] $chosen $search]
         close $channel
         set rows [dict create]
         foreach corner $corners {

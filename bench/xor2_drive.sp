@@ -3,10 +3,11 @@ dsm_xor2_2 drive bench
 * xor2_drive.sp  Drive of the dsm_xor2_2 circuit against dsm_inv_2
 * =============================================================================
 
-* bench/sizing.tcl sets the corner, the model path, the fixed widths and the
-* widths of wpass. Every input is a straight ramp at the slew of the extracted
-* dsm_inv_2 with a fan-out of four, the middle slew of the characteriser's
-* index, and the extracted dsm_inv_2 is the reference.
+* bench/sizing.tcl sets the corner, the model path, the fixed widths, the
+* widths of wpass to scan, the least width and the bound. Every input is a
+* straight ramp at the slew of the extracted dsm_inv_2 with a fan-out of four,
+* the middle slew of the characteriser's index, and the extracted dsm_inv_2 is
+* the reference.
 .option gmin=1e-15
 .temp   25
 
@@ -73,6 +74,8 @@ Cb12   out2_b1   0  71.178f
 set cases  = ( a0 a1 b0 b1 )
 set swept  = wpass
 set widths = ( 1.20 )
+set bound  = 1.2
+set least  = 0.42
 .endc
 
 .include bench/drive_control.sp

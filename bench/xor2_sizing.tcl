@@ -12,7 +12,7 @@ sizing::swing_cell dsm_xor2_2 {
     drive {
         deck    bench/xor2_drive.sp
         corners {tt ss}
-        rule    {$rise_ratio <= 1.2 && $fall_ratio <= 1.2}
+        bound   1.2
         text    "keeps the rise and fall drive ratios at 1.2 or less"
     }
     full_text      "Levels are full when the swing, the least of the high level and VDD less the low level over the four vectors, is at least 90 % of VDD."

@@ -49,9 +49,9 @@ proc char::typical_corner {corners} {
 # Header notes
 # -----------------------------------------------------------------------------
 
-proc char::notes {corner reference loads unit heaviest version} {
+proc char::notes {corner reference loads unit heaviest version first} {
     variable heaviest_net
-    variable slew_start
+    variable slew_margin
     variable window_delays
     variable window_growth
     variable window_rounds
@@ -92,8 +92,10 @@ proc char::notes {corner reference loads unit heaviest version} {
         "  heaviest net  [heaviest_text]," \
         "                and [dict get $heaviest_net wire_margin] x [dict get $heaviest_net wire_ff] fF of wire" \
         "  slews         geometric, the reference slew in the middle and the top at first" \
-        "                $slew_start reference slews, raised while the slowest output slew at the" \
-        "                largest load is above it" \
+        "                [number [dict get $first limit]] x $slew_margin x [number [expr {[dict get $first inverter] * $ns}]] ns = [number [expr {[dict get $first top] * $ns}]] ns, the drive limit of the" \
+        "                weakest drive, a margin for the input slew and the slower dsm_inv_2" \
+        "                edge at the reference slew and the top load. The top is raised" \
+        "                while the slowest output slew at the largest load is above it" \
         "  limits        max_capacitance and max_transition are the table edges" \
         "" \
         "Units: ns, fF, fJ for energy per transition, pW."]
@@ -126,14 +128,29 @@ proc char::write_file {path text} {
     close $channel
 }
 
+# Greatest drive limit of the timed cells, that of the weakest drive
+proc char::library_limit {names} {
+    set limit 0.0
+    foreach cell $names {
+        if {[llength [arcs_of $cell]]} {
+            set limit [expr {max($limit, [drive_limit $cell])}]
+        }
+    }
+    if {$limit <= 0} {
+        error "char: no timed cell to take a drive limit from"
+    }
+    return $limit
+}
+
+proc char::round_arcs {base names references loads round corners slews} {
+    return [arc_stage [file join $base round_$round] $names $corners $references $slews $loads]
+}
+
 proc char::main {} {
     variable root
     variable cells
     variable unit_cell
     variable unit_pin
-    variable slew_start
-    variable slew_growth
-    variable slew_rounds
     variable specify_point
     variable slopes
     set started [clock milliseconds]
@@ -163,37 +180,25 @@ proc char::main {} {
     set unit     [dict get $capacitances $unit_cell,$unit_pin]
     set heaviest [heaviest_load $capacitances]
     set loads    [load_index $unit $heaviest]
-    set slews    [dict create]
+
+    # first slew top from the reference inverter at the top load
+    set limit     [library_limit $names]
+    set top_slews [top_stage $base $corners $references $loads]
+    set slews     [dict create]
+    set firsts    [dict create]
     foreach corner $corners {
-        set reference [dict get $references [dict get $corner name] slew]
-        set top [expr {$slew_start * $reference}]
-        dict set slews [dict get $corner name] [slew_index $reference $top]
+        set name [dict get $corner name]
+        set top  [first_top "reference top load at $name" [dict get $top_slews $name] $limit]
+        set inverter [tcl::mathfunc::max {*}[dict values [dict get $top_slews $name]]]
+        dict set firsts $name [dict create limit $limit top $top inverter $inverter]
+        puts [format "char: %s first slew top %.4g x %.4g x %.5g ns = %.5g ns" $name \
+            $limit $char::slew_margin [expr {$inverter * 1e9}] [expr {$top * 1e9}]]
+        dict set slews $name [slew_index [dict get $references $name slew] $top]
     }
 
     # arcs, raising the slew top while an edge at the top load is slower
-    set tables [dict create]
-    set todo $corners
-    for {set round 0} {[llength $todo]} {incr round} {
-        if {$round >= $slew_rounds} {
-            error "char: the largest input slew is still below the slowest output slew at\
-                [join [lmap corner $todo {dict get $corner name}] {, }] after $slew_rounds rounds"
-        }
-        set tables [dict merge $tables [arc_stage [file join $base round_$round] $names $todo $references $slews $loads]]
-        set next {}
-        foreach corner $todo {
-            set name [dict get $corner name]
-            set worst [slowest_edge_slew $tables $name]
-            set top   [expr {[lindex [dict get $slews $name] end] * 1e9}]
-            puts [format "char: %s round %d, largest input slew %.4g ns, slowest output slew there %.4g ns" \
-                $name $round $top $worst]
-            if {[slew_short $top $worst]} {
-                set reference [dict get $references $name slew]
-                dict set slews $name [slew_index $reference [expr {$slew_growth * $worst * 1e-9}]]
-                lappend next $corner
-            }
-        }
-        set todo $next
-    }
+    lassign [arc_rounds $corners $references $slews \
+        [list char::round_arcs $base $names $references $loads]] tables slews round
     puts "char: $round [expr {$round == 1 ? "round" : "rounds"}] of arcs"
 
     # Liberty of each corner and Verilog from the typical tables
@@ -206,7 +211,8 @@ proc char::main {} {
             if {[dict exists $pins $cell,$name]} { dict set data $cell [dict get $pins $cell,$name] }
             if {[dict exists $tables $cell,$name]} { dict set corner_tables $cell [dict get $tables $cell,$name] }
         }
-        set notes [notes $corner [dict get $references $name] $loads $unit $heaviest $version]
+        set notes [notes $corner [dict get $references $name] $loads $unit $heaviest $version \
+            [dict get $firsts $name]]
         set path [file join $root build lib dsm_$name.lib]
         write_file $path [liberty_text $corner [dict get $slews $name] $loads $names $areas $data $corner_tables $notes]
         puts "char: wrote [file join build lib dsm_$name.lib]"

@@ -34,7 +34,7 @@ namespace eval char {
     variable unit_cell      dsm_inv_2
     variable unit_pin       A
     variable fanout         4
-    variable slew_start     8
+    variable slew_margin    1.2
     variable slew_growth    1.25
     variable slew_rounds    3
     variable window_delays  4
@@ -244,6 +244,29 @@ proc char::load_index {unit_ff heaviest_ff} {
 # Slew index of one corner
 proc char::slew_index {reference top} {
     return [geometric $reference $top]
+}
+
+# The first top covers a cell that meets the drive rule. Its slower edge at
+# the top load is at most the drive limit times that of dsm_inv_2, and the
+# margin covers the growth of that edge from the reference slew to the top.
+# Slews are edge to seconds; gives seconds.
+proc char::first_top {label slews limit} {
+    variable slew_margin
+    set worst 0.0
+    foreach edge {rise fall} {
+        if {![dict exists $slews $edge]} {
+            error "char: $label: no $edge slew"
+        }
+        set value [dict get $slews $edge]
+        if {![string is double -strict $value] || $value != $value || $value <= 0} {
+            error "char: $label: $edge slew '$value' is no positive number"
+        }
+        set worst [expr {max($worst, $value)}]
+    }
+    if {![string is double -strict $limit] || $limit <= 0} {
+        error "char: $label: drive limit '$limit' is no positive number"
+    }
+    return [expr {$limit * $slew_margin * $worst}]
 }
 
 # A cell at its table edge must drive another inside its table.

@@ -260,7 +260,49 @@ proc char::pin_stage {base cells corners references} {
 }
 
 # -----------------------------------------------------------------------------
-# Stage 3: arcs over the grid
+# Stage 3: reference inverter at the top load
+# -----------------------------------------------------------------------------
+
+# Output slews in s of the reference inverter at the reference slew and the top
+# load, corner to edge to slew
+proc char::top_stage {base corners references loads} {
+    variable unit_cell
+    variable unit_pin
+    set output [lindex [cell_outputs $unit_cell] 0]
+    set load   [lindex $loads end]
+    set jobs {}
+    foreach corner $corners {
+        set name [dict get $corner name]
+        set reference [dict get $references $name]
+        set slew [dict get $reference slew]
+        set points {}
+        set key 0
+        foreach case [arc_cases $unit_cell $unit_pin $output] {
+            lappend points [dict create key $key case $case slew $slew load $load \
+                window [arc_window $reference $slew $load [lindex $loads 2]] \
+                where "slew [format %.4g [expr {$slew * 1e9}]] ns, load [format %.4g $load] fF,\
+                    $unit_pin [dict get $case input]"]
+            incr key
+        }
+        lappend jobs [dict create label "reference top load at $name" \
+            folder [file join top $name] points $points names {delay slew cross supply} \
+            make [list char::arc_deck $unit_cell $unit_pin $output $corner $load] corner $corner]
+    }
+    set results [settle $jobs [list char::run_round $base]]
+
+    set slews [dict create]
+    foreach job $jobs {
+        set label [dict get $job label]
+        foreach point [dict get $job points] {
+            dict set slews [dict get $job corner name] [dict get $point case output] \
+                [dict get $results $label [dict get $point key] slew]
+        }
+    }
+    return $slews
+}
+
+# -----------------------------------------------------------------------------
+# Stage 4: arcs over the grid
 # -----------------------------------------------------------------------------
 
 proc char::arc_window {reference slew load middle_load} {
@@ -395,4 +437,41 @@ proc char::slowest_edge_slew {tables corner_name} {
         }
     }
     return $worst
+}
+
+# -----------------------------------------------------------------------------
+# Rounds of arcs
+# -----------------------------------------------------------------------------
+
+# run_arcs gives the tables of the corners it is given, under their slew
+# indexes. A corner whose slowest output slew at the top load is above its
+# largest input slew runs again with the top raised. Gives the tables, the
+# slew indexes and the number of rounds.
+proc char::arc_rounds {corners references slews run_arcs} {
+    variable slew_growth
+    variable slew_rounds
+    set tables [dict create]
+    set todo $corners
+    for {set round 0} {[llength $todo]} {incr round} {
+        if {$round >= $slew_rounds} {
+            error "char: the largest input slew is still below the slowest output slew at\
+                [join [lmap corner $todo {dict get $corner name}] {, }] after $slew_rounds rounds"
+        }
+        set tables [dict merge $tables [{*}$run_arcs $round $todo $slews]]
+        set next {}
+        foreach corner $todo {
+            set name  [dict get $corner name]
+            set worst [slowest_edge_slew $tables $name]
+            set top   [expr {[lindex [dict get $slews $name] end] * 1e9}]
+            puts [format "char: %s round %d, largest input slew %.4g ns, slowest output slew there %.4g ns" \
+                $name $round $top $worst]
+            if {[slew_short $top $worst]} {
+                set reference [dict get $references $name slew]
+                dict set slews $name [slew_index $reference [expr {$slew_growth * $worst * 1e-9}]]
+                lappend next $corner
+            }
+        }
+        set todo $next
+    }
+    return [list $tables $slews $round]
 }

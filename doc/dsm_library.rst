@@ -131,35 +131,56 @@ at tt. The middle point is the reference slew, the mean of the rising and fallin
 slews at a stage input of the chain of section 3, which is the slew that a
 dsm_inv_2 sees in a fan-out-of-four path. The top must be at least the slowest
 output slew of the table at the largest load, so that a cell at its table edge can
-drive another inside its table. The characteriser starts the top at 8 reference
-slews, which finding D1 of the Design Review of the dsm Architecture chose to cover
-a cell at the limit of the drive rule, and raises it to 1.25 times the slowest
-output slew if that is larger, at most three times. ``make lib`` prints each
-round and the number of rounds that it ran.
+drive another inside its table (finding D1 of the Design Review of the dsm
+Architecture).
 
-The slew figures are listed below, from ``make lib``. At both corners the first top
-was short of the slowest output slew at the top load, so a second round of arcs ran.
-The first top was chosen for a top load near 71 fF, and at the 124.51 fF of this
-release even dsm_inv_2 is near it or past it: its rising slew at the top load is
-4028.6 ns at ss. The slowest output slew there is the rising edge of dsm_and2_2 at
-tt and that of dsm_xor2_2 at ss. The case that holds the committed Liberty to one round,
-``char-6.15`` of ``tests/char.test``, fails and stands in ``tests/misses``.
+The characteriser derives the first top so that a cell that meets the drive rule of
+section 10 is covered in the first round of arcs. After the load index is known, it
+runs dsm_inv_2 at the reference slew and the top load at each corner, and
+multiplies the slower of its two output slews by the factors below.
+
+=====================  ========  ==============================================================
+Factor                 Value     Reason
+=====================  ========  ==============================================================
+Slower dsm_inv_2 edge  measured  the slew that the drive rule compares with, at the load where
+                                 the table's slowest slew lies
+Drive limit            1.25      the greatest limit of the library, that of drive 2, so that a
+                                 cell at its limit has at most 1.25 times the inverter's slope
+Input slew margin      1.2       the slowest edge at the top load grows with the input slew.
+                                 In the Liberty of commit a363e84 it grew by at most 4.8 %
+                                 from the reference slew to the top (dsm_xnor2_2 B rising at
+                                 tt), and a pass-gate output's slew need not scale with its
+                                 delay slope as an inverter's does
+=====================  ========  ==============================================================
+
+If the slowest output slew at the largest load is still above the top, the
+characteriser raises the top to 1.25 times that slew and runs the arcs of that
+corner again, at most three times. A cell that misses the drive rule may need such
+a round. ``make lib`` prints the first top with its factors, each corner's round
+with its largest input slew and the slowest output slew there, and the number of
+rounds that it ran.
+
+The slew figures are listed below, from ``make lib`` on this release. One round of
+arcs ran at each corner.
 
 ==========================  ================================  ================================
 Item                        tt_025C_0v50 (ns)                 ss_025C_0v50 (ns)
 ==========================  ================================  ================================
 Reference slew              132.53                            403.80
 Reference delay             171.91                            567.12
-First top                   1060.2                            3230.4
-Slowest output slew there   1291                              4058
-Slew index after the raise  10.887, 37.986, 132.53,           32.142, 113.93, 403.80,
-                            462.42, 1613.4                    1431.2, 5073.0
-Slowest output slew there   1293                              4058
-``max_transition``          1613.4                            5073.0
+Slower dsm_inv_2 edge at    1218.1                            4028.5
+the top load
+First top                   1827.2 = 1.25 x 1.2 x 1218.1      6042.8 = 1.25 x 1.2 x 4028.5
+Slowest output slew there   1295                              4058
+Slew index                  9.6132, 35.694, 132.53,           26.983, 104.38, 403.80,
+                            492.11, 1827.2                    1562.1, 6042.8
+``max_transition``          1827.2                            6042.8
 ==========================  ================================  ================================
 
 The middle point is the reference slew, so the entries at the specify point do not
-move with the raise.
+move with the top. ``tests/char.test`` holds the committed Liberty to its first top
+(``char-6.15``), and cases just past and just inside the top check that a second
+round runs only when the slowest output slew is above it.
 
 5. Definitions
 --------------
@@ -262,10 +283,10 @@ Drive slope of dsm_inv_2 at tt    two transients of the extracted inverter at th
 benches                           vector first and last, 1 mV either side of 90 %
 ================================  ==================================================
 
-Two cases of the suites fail and stand in ``tests/misses``. One is the slew case
-of section 4.2. In the other, the 0.42 um pfets leak at ss 0.53 times what the
-width scaling of the 1 um figure gives, so the hand calculation misses the Liberty
-figure of the state with A high, which the signoff check ``arcs`` confirms.
+One case of the suites fails and stands in ``tests/misses``. The 0.42 um pfets
+leak at ss 0.53 times what the width scaling of the 1 um figure gives, so the hand
+calculation misses the Liberty figure of the state with A high, which the signoff
+check ``arcs`` confirms.
 
 9. Run Time
 -----------

@@ -32,8 +32,10 @@
  *   heaviest net  9 x dsm_xnor2_2 B, 1 x the largest input of the library,
  *                 and 1.5 x 17.324 fF of wire
  *   slews         geometric, the reference slew in the middle and the top at first
- *                 8 reference slews, raised while the slowest output slew at the
- *                 largest load is above it
+ *                 1.2500 x 1.2 x 4028.5 ns = 6042.8 ns, the drive limit of the
+ *                 weakest drive, a margin for the input slew and the slower dsm_inv_2
+ *                 edge at the reference slew and the top load. The top is raised
+ *                 while the slowest output slew at the largest load is above it
  *   limits        max_capacitance and max_transition are the table edges
  *
  * Units: ns, fF, fJ for energy per transition, pW.
@@ -59,7 +61,7 @@ library (dsm_ss_025C_0v50) {
   nom_process                   : 1.0;
   nom_temperature               : 25;
   nom_voltage                   : 0.5;
-  default_max_transition        : 5073.0;
+  default_max_transition        : 6042.8;
   default_operating_conditions  : ss_025C_0v50;
 
   operating_conditions (ss_025C_0v50) {
@@ -76,14 +78,14 @@ library (dsm_ss_025C_0v50) {
   lu_table_template (dsm_delay) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
-    index_1 ("32.142, 113.93, 403.80, 1431.2, 5073.0");
+    index_1 ("26.983, 104.38, 403.80, 1562.1, 6042.8");
     index_2 ("2.5431, 6.7270, 17.795, 47.071, 124.51");
   }
 
   power_lut_template (dsm_energy) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
-    index_1 ("32.142, 113.93, 403.80, 1431.2, 5073.0");
+    index_1 ("26.983, 104.38, 403.80, 1562.1, 6042.8");
     index_2 ("2.5431, 6.7270, 17.795, 47.071, 124.51");
   }
 
@@ -126,7 +128,7 @@ library (dsm_ss_025C_0v50) {
       direction          : output;
       function           : "!A";
       max_capacitance    : 124.51;
-      max_transition     : 5073.0;
+      max_transition     : 6042.8;
       related_power_pin  : VPWR;
       related_ground_pin : VGND;
       timing () {
@@ -135,54 +137,54 @@ library (dsm_ss_025C_0v50) {
         timing_type  : combinational;
         cell_rise (dsm_delay) {
           values ( \
-          "176.89, 279.07, 544.81, 1243.1, 3093.2", \
-          "222.62, 325.47, 592.91, 1294.0, 3143.0", \
+          "174.18, 276.17, 542.01, 1241.0, 3092.2", \
+          "217.10, 319.96, 587.29, 1288.2, 3137.0", \
           "395.22, 497.55, 765.18, 1468.0, 3320.0", \
-          "939.15, 1109.4, 1386.9, 2088.8, 3942.3", \
-          "2020.3, 2554.3, 3333.9, 4303.0, 6154.3" );
+          "994.80, 1179.7, 1466.3, 2168.1, 4021.7", \
+          "2217.8, 2836.0, 3746.7, 4885.1, 6745.4" );
         }
         rise_transition (dsm_delay) {
           values ( \
-          "157.94, 290.67, 641.86, 1570.9, 4028.5", \
-          "157.95, 290.67, 641.87, 1570.9, 4028.5", \
+          "157.94, 290.66, 641.86, 1570.9, 4028.5", \
+          "157.95, 290.67, 641.86, 1570.9, 4028.5", \
           "160.79, 290.69, 641.87, 1570.9, 4028.5", \
-          "382.13, 425.92, 667.12, 1570.9, 4028.5", \
-          "1218.9, 1366.1, 1524.2, 1885.8, 4028.6" );
+          "415.75, 458.13, 680.70, 1570.9, 4028.5", \
+          "1414.0, 1594.6, 1790.4, 2080.3, 4042.0" );
         }
         cell_fall (dsm_delay) {
           values ( \
-          "42.007, 55.019, 89.218, 178.48, 419.79", \
-          "99.071, 112.46, 147.12, 238.41, 478.20", \
+          "38.315, 51.298, 86.017, 175.67, 419.32", \
+          "92.433, 105.77, 140.38, 231.50, 471.93", \
           "278.27, 307.90, 349.55, 441.38, 682.93", \
-          "738.09, 844.78, 988.00, 1154.7, 1401.5", \
-          "1785.2, 2148.0, 2646.9, 3232.2, 3863.3" );
+          "787.20, 903.60, 1060.0, 1242.0, 1492.8", \
+          "1999.1, 2424.8, 3014.7, 3709.6, 4459.7" );
         }
         fall_transition (dsm_delay) {
           values ( \
-          "22.806, 41.666, 92.035, 225.11, 577.05", \
-          "24.949, 42.003, 92.052, 225.02, 576.82", \
+          "22.733, 41.715, 92.031, 225.04, 577.10", \
+          "24.297, 41.856, 92.066, 225.05, 576.76", \
           "72.481, 77.144, 103.71, 225.13, 576.90", \
-          "268.65, 279.92, 291.61, 318.74, 584.00", \
-          "935.46, 989.33, 1033.9, 1063.5, 1086.1" );
+          "293.78, 305.97, 318.38, 340.26, 590.40", \
+          "1099.6, 1170.4, 1228.4, 1265.4, 1291.0" );
         }
       }
       internal_power () {
         related_pin : "A";
         rise_power (dsm_energy) {
           values ( \
-          "0.90595, 0.91582, 0.92192, 0.93105, 0.93093", \
-          "0.88069, 0.89551, 0.91119, 0.92207, 0.91919", \
+          "0.90829, 0.91976, 0.92417, 0.93150, 0.93083", \
+          "0.88227, 0.89760, 0.91304, 0.92097, 0.91135", \
           "0.85542, 0.86916, 0.88702, 0.90530, 0.91383", \
-          "0.84210, 0.85026, 0.86382, 0.88045, 0.89747", \
-          "0.87320, 0.86737, 0.86475, 0.86770, 0.87768" );
+          "0.84181, 0.84958, 0.86256, 0.87890, 0.89582", \
+          "0.88680, 0.87773, 0.87048, 0.86947, 0.87674" );
         }
         fall_power (dsm_energy) {
           values ( \
-          "-0.085524, -0.080100, -0.076030, -0.073676, -0.071494", \
-          "-0.10387, -0.091633, -0.081805, -0.076213, -0.074045", \
+          "-0.084688, -0.077681, -0.075206, -0.073520, -0.071209", \
+          "-0.10223, -0.090199, -0.080955, -0.076073, -0.074253", \
           "-0.13091, -0.11624, -0.098038, -0.084615, -0.077655", \
-          "-0.14553, -0.13686, -0.12190, -0.10323, -0.087745", \
-          "-0.10264, -0.11073, -0.11644, -0.11402, -0.10243" );
+          "-0.14526, -0.13737, -0.12331, -0.10476, -0.088766", \
+          "-0.086030, -0.097515, -0.10818, -0.11091, -0.10298" );
         }
       }
     }
@@ -296,7 +298,7 @@ library (dsm_ss_025C_0v50) {
       direction          : output;
       function           : "!(A^B)";
       max_capacitance    : 124.51;
-      max_transition     : 5073.0;
+      max_transition     : 6042.8;
       related_power_pin  : VPWR;
       related_ground_pin : VGND;
       timing () {
@@ -305,54 +307,54 @@ library (dsm_ss_025C_0v50) {
         timing_type  : combinational;
         cell_rise (dsm_delay) {
           values ( \
-          "309.64, 377.75, 566.42, 1163.1, 2564.6", \
-          "369.54, 439.00, 623.78, 1205.2, 2608.1", \
+          "304.01, 371.58, 564.52, 1161.6, 2563.7", \
+          "363.43, 432.90, 617.39, 1200.3, 2602.5", \
           "532.45, 600.85, 786.16, 1358.0, 2769.9", \
-          "1134.2, 1194.6, 1366.6, 1914.9, 3344.9", \
-          "2736.5, 2803.9, 2984.0, 3851.2, 5216.2" );
+          "1204.9, 1265.8, 1437.3, 1986.1, 3418.3", \
+          "3084.3, 3155.0, 3337.3, 4307.5, 5695.9" );
         }
         rise_transition (dsm_delay) {
           values ( \
-          "374.25, 490.82, 690.88, 1509.4, 3626.9", \
-          "376.33, 493.55, 798.16, 1509.1, 3626.6", \
+          "372.72, 489.04, 691.00, 1509.4, 3626.9", \
+          "376.81, 494.00, 798.43, 1509.1, 3626.7", \
           "346.99, 464.87, 774.05, 1507.9, 3624.8", \
-          "341.23, 446.80, 739.57, 1502.8, 3618.6", \
-          "485.00, 558.89, 798.34, 1982.6, 3653.6" );
+          "343.70, 448.57, 740.24, 1501.7, 3617.6", \
+          "531.43, 597.68, 823.93, 2219.9, 3738.9" );
         }
         cell_fall (dsm_delay) {
           values ( \
-          "539.95, 557.93, 594.54, 672.41, 893.93", \
-          "585.25, 603.51, 640.77, 720.79, 940.86", \
+          "537.18, 555.14, 591.96, 670.69, 893.26", \
+          "579.75, 598.02, 635.29, 715.15, 934.97", \
           "757.72, 775.86, 813.16, 894.00, 1116.7", \
-          "1381.4, 1399.7, 1437.5, 1519.0, 1743.5", \
-          "3228.5, 3268.2, 3340.4, 3456.4, 3686.4" );
+          "1461.0, 1479.4, 1517.1, 1599.1, 1823.5", \
+          "3604.1, 3650.2, 3733.5, 3863.5, 4100.5" );
         }
         fall_transition (dsm_delay) {
           values ( \
-          "259.24, 247.63, 241.76, 307.85, 611.46", \
-          "257.24, 245.13, 239.69, 307.05, 611.34", \
+          "259.55, 247.91, 241.92, 307.68, 611.50", \
+          "257.37, 245.31, 239.75, 307.16, 611.37", \
           "255.52, 242.76, 237.23, 305.57, 610.77", \
-          "251.27, 236.69, 232.36, 303.54, 611.25", \
-          "484.08, 462.14, 429.77, 433.90, 659.08" );
+          "250.74, 237.30, 232.53, 303.79, 610.47", \
+          "547.96, 525.46, 490.75, 484.06, 683.74" );
         }
       }
       internal_power () {
         related_pin : "A";
         rise_power (dsm_energy) {
           values ( \
-          "2.4378, 2.3860, 3.8441, 3.8649, 3.8638", \
-          "2.5842, 2.5528, 2.4814, 3.8124, 3.8182", \
+          "2.4139, 2.3777, 3.8514, 3.8684, 3.8649", \
+          "2.5712, 2.5402, 2.4648, 3.8146, 3.8101", \
           "2.7851, 2.7551, 2.6901, 3.7251, 3.7631", \
-          "3.0455, 3.0151, 2.9466, 3.6448, 3.6847", \
-          "3.4583, 3.4257, 3.3535, 3.6593, 3.6697" );
+          "3.0668, 3.0369, 2.9678, 3.6404, 3.6821", \
+          "3.5437, 3.5111, 3.4377, 3.6817, 3.6826" );
         }
         fall_power (dsm_energy) {
           values ( \
-          "4.5113, 4.4582, 4.3508, 4.1890, 4.0062", \
-          "4.6025, 4.5469, 4.4305, 4.2431, 4.0225", \
+          "4.5010, 4.4516, 4.3458, 4.1799, 4.0013", \
+          "4.5953, 4.5400, 4.4236, 4.2348, 4.0126", \
           "4.7284, 4.6810, 4.5780, 4.3935, 4.1468", \
-          "5.0264, 4.9822, 4.8858, 4.7048, 4.4379", \
-          "5.4897, 5.4465, 5.3514, 5.1704, 4.8874" );
+          "5.0529, 5.0088, 4.9123, 4.7341, 4.4638", \
+          "5.5771, 5.5340, 5.4385, 5.2576, 4.9723" );
         }
       }
       timing () {
@@ -361,54 +363,54 @@ library (dsm_ss_025C_0v50) {
         timing_type  : combinational;
         cell_rise (dsm_delay) {
           values ( \
-          "700.06, 777.03, 966.07, 1461.3, 2793.2", \
-          "746.60, 824.01, 1014.0, 1511.6, 2842.2", \
+          "697.16, 774.06, 963.35, 1459.4, 2792.4", \
+          "741.09, 818.49, 1008.4, 1505.9, 2836.2", \
           "918.27, 995.79, 1186.2, 1685.2, 3018.5", \
-          "1537.6, 1615.3, 1805.8, 2304.9, 3639.9", \
-          "3499.6, 3649.4, 3928.4, 4474.0, 5823.5" );
+          "1616.2, 1694.1, 1884.6, 2383.8, 3719.1", \
+          "3911.8, 4090.9, 4420.5, 5032.8, 6398.1" );
         }
         rise_transition (dsm_delay) {
           values ( \
-          "657.99, 760.23, 1034.0, 1771.9, 3763.6", \
-          "657.99, 760.22, 1034.1, 1771.9, 3763.6", \
+          "657.97, 760.21, 1034.0, 1771.9, 3763.7", \
+          "657.99, 760.24, 1034.1, 1771.9, 3763.6", \
           "657.88, 760.16, 1034.0, 1771.8, 3763.6", \
-          "708.52, 796.16, 1047.2, 1773.2, 3763.6", \
-          "1641.7, 1684.4, 1793.8, 2225.2, 3872.8" );
+          "727.81, 812.25, 1056.5, 1774.3, 3763.5", \
+          "1905.1, 1952.9, 2066.7, 2437.3, 3978.8" );
         }
         cell_fall (dsm_delay) {
           values ( \
-          "576.02, 591.92, 630.51, 725.21, 977.55", \
-          "621.73, 637.80, 676.88, 773.42, 1024.0", \
+          "573.26, 589.09, 627.96, 723.54, 976.96", \
+          "616.26, 632.31, 671.35, 767.78, 1018.1", \
           "793.52, 809.61, 848.85, 945.96, 1198.2", \
-          "1415.9, 1432.1, 1471.5, 1568.6, 1822.2", \
-          "3267.9, 3293.6, 3349.7, 3463.0, 3761.6" );
+          "1495.4, 1511.5, 1550.9, 1648.0, 1901.1", \
+          "3645.0, 3674.5, 3737.6, 3859.7, 4311.6" );
         }
         fall_transition (dsm_delay) {
           values ( \
-          "76.984, 92.302, 135.28, 255.90, 589.76", \
-          "77.056, 92.227, 135.28, 255.85, 589.79", \
+          "77.068, 92.215, 135.39, 255.93, 589.76", \
+          "76.831, 92.262, 135.36, 255.77, 589.79", \
           "77.316, 92.330, 135.40, 255.93, 589.83", \
-          "77.978, 93.224, 136.01, 256.02, 589.57", \
-          "211.67, 195.02, 209.15, 303.24, 1059.0" );
+          "78.424, 93.617, 136.11, 256.15, 589.60", \
+          "262.95, 242.87, 242.84, 326.45, 1239.8" );
         }
       }
       internal_power () {
         related_pin : "B";
         rise_power (dsm_energy) {
           values ( \
-          "6.2981, 6.2953, 6.2898, 6.2917, 6.2746", \
-          "6.2592, 6.2619, 6.2658, 6.2694, 6.2507", \
+          "6.3004, 6.3010, 6.2943, 6.2939, 6.2774", \
+          "6.2624, 6.2656, 6.2693, 6.2682, 6.2357", \
           "6.2035, 6.2080, 6.2178, 6.2305, 6.2279", \
-          "6.1424, 6.1500, 6.1642, 6.1786, 6.1929", \
-          "6.1282, 6.1300, 6.1323, 6.1412, 6.1515" );
+          "6.1374, 6.1449, 6.1589, 6.1776, 6.2020", \
+          "6.1451, 6.1434, 6.1404, 6.1452, 6.1571" );
         }
         fall_power (dsm_energy) {
           values ( \
-          "5.6459, 5.6511, 5.6544, 5.6682, 5.6364", \
-          "5.5969, 5.6045, 5.6126, 5.6125, 5.5954", \
+          "5.6497, 5.6583, 5.6613, 5.6737, 5.6421", \
+          "5.6006, 5.6091, 5.6174, 5.6148, 5.5852", \
           "5.5325, 5.5406, 5.5512, 5.5665, 5.5458", \
-          "5.4499, 5.4588, 5.4743, 5.4984, 5.5491", \
-          "5.4478, 5.4574, 5.4700, 5.4924, 3.8739" );
+          "5.4449, 5.4533, 5.4689, 5.4893, 5.5152", \
+          "5.4723, 5.4757, 5.4881, 5.5174, 3.8724" );
         }
       }
     }
@@ -469,7 +471,7 @@ library (dsm_ss_025C_0v50) {
       direction          : output;
       function           : "A&B";
       max_capacitance    : 124.51;
-      max_transition     : 5073.0;
+      max_transition     : 6042.8;
       related_power_pin  : VPWR;
       related_ground_pin : VGND;
       timing () {
@@ -478,54 +480,54 @@ library (dsm_ss_025C_0v50) {
         timing_type  : combinational;
         cell_rise (dsm_delay) {
           values ( \
-          "292.36, 361.62, 547.10, 1040.6, 2358.4", \
-          "349.44, 418.86, 604.99, 1101.5, 2418.9", \
+          "288.69, 357.86, 543.88, 1037.9, 2357.7", \
+          "342.81, 412.22, 598.29, 1094.6, 2412.2", \
           "551.07, 620.29, 806.22, 1303.2, 2622.3", \
-          "1223.5, 1293.5, 1480.6, 1978.5, 3297.7", \
-          "3010.5, 3087.9, 3282.6, 3796.2, 5155.3" );
+          "1300.9, 1371.2, 1558.9, 2057.7, 3377.5", \
+          "3405.6, 3487.3, 3684.5, 4199.0, 5562.4" );
         }
         rise_transition (dsm_delay) {
           values ( \
-          "195.96, 293.74, 552.77, 1237.7, 3049.5", \
-          "195.97, 293.75, 552.77, 1237.7, 3049.5", \
+          "195.97, 293.74, 552.77, 1237.7, 3049.5", \
+          "195.98, 293.75, 552.77, 1237.7, 3049.5", \
           "196.08, 293.81, 552.75, 1237.7, 3049.5", \
-          "196.77, 294.10, 552.77, 1237.8, 3049.5", \
-          "246.78, 328.31, 567.87, 1243.3, 3051.9" );
+          "197.23, 294.33, 552.86, 1237.8, 3049.6", \
+          "271.58, 347.30, 577.34, 1246.3, 3053.9" );
         }
         cell_fall (dsm_delay) {
           values ( \
-          "705.32, 732.92, 786.91, 899.96, 1188.9", \
-          "751.79, 779.58, 833.94, 948.80, 1236.1", \
+          "702.41, 729.98, 784.25, 898.12, 1188.2", \
+          "746.25, 774.02, 828.40, 943.16, 1230.3", \
           "923.84, 951.38, 1006.0, 1121.4, 1410.6", \
-          "1546.0, 1574.0, 1629.1, 1745.6, 2034.5", \
-          "3573.9, 3618.9, 3697.6, 3832.6, 4127.7" );
+          "1625.5, 1653.6, 1708.7, 1825.2, 2114.3", \
+          "4009.2, 4061.8, 4151.6, 4297.6, 4598.3" );
         }
         fall_transition (dsm_delay) {
           values ( \
-          "182.54, 192.23, 228.20, 361.01, 772.30", \
-          "182.51, 192.12, 228.23, 361.02, 772.29", \
+          "182.51, 192.19, 228.08, 361.08, 772.25", \
+          "182.49, 192.18, 228.12, 360.85, 772.25", \
           "182.36, 191.92, 228.32, 360.74, 772.24", \
-          "181.40, 191.07, 227.47, 360.60, 772.05", \
-          "315.62, 315.18, 327.54, 420.50, 793.21" );
+          "181.22, 190.82, 227.29, 360.68, 772.17", \
+          "366.26, 364.26, 372.58, 456.11, 813.50" );
         }
       }
       internal_power () {
         related_pin : "A";
         rise_power (dsm_energy) {
           values ( \
-          "1.8310, 1.8259, 1.8164, 1.8002, 1.7588", \
-          "1.8233, 1.8217, 1.8187, 1.8178, 1.7908", \
+          "1.8295, 1.8317, 1.8200, 1.7986, 1.7579", \
+          "1.8236, 1.8237, 1.8212, 1.8103, 1.7672", \
           "1.8055, 1.8050, 1.8036, 1.7892, 1.8103", \
-          "1.7864, 1.7854, 1.7852, 1.7878, 1.7601", \
-          "1.7929, 1.7909, 1.7901, 1.7876, 1.7814" );
+          "1.7855, 1.7847, 1.7833, 1.7766, 1.7886", \
+          "1.7991, 1.7974, 1.7959, 1.7929, 1.7898" );
         }
         fall_power (dsm_energy) {
           values ( \
-          "2.5442, 2.5246, 2.4849, 2.4295, 2.3813", \
-          "2.5332, 2.5150, 2.4775, 2.4232, 2.3723", \
+          "2.5447, 2.5262, 2.4863, 2.4307, 2.3818", \
+          "2.5341, 2.5160, 2.4784, 2.4226, 2.3704", \
           "2.5289, 2.5113, 2.4773, 2.4270, 2.3768", \
-          "2.5937, 2.5788, 2.5484, 2.4983, 2.4330", \
-          "2.7559, 2.7386, 2.7033, 2.6459, 2.5671" );
+          "2.6023, 2.5874, 2.5568, 2.5063, 2.4397", \
+          "2.7879, 2.7693, 2.7338, 2.6739, 2.5934" );
         }
       }
       timing () {
@@ -534,54 +536,54 @@ library (dsm_ss_025C_0v50) {
         timing_type  : combinational;
         cell_rise (dsm_delay) {
           values ( \
-          "298.49, 371.25, 564.07, 1066.9, 2393.0", \
-          "355.26, 428.10, 621.42, 1126.8, 2453.8", \
+          "294.84, 367.51, 560.91, 1064.2, 2392.2", \
+          "348.68, 421.51, 614.81, 1120.1, 2446.8", \
           "554.97, 627.72, 821.20, 1327.9, 2657.3", \
-          "1226.5, 1298.3, 1491.0, 1997.8, 3327.9", \
-          "3062.3, 3141.0, 3329.0, 3825.2, 5150.5" );
+          "1304.8, 1376.3, 1568.7, 2075.3, 3405.5", \
+          "3469.9, 3555.8, 3747.8, 4240.5, 5563.2" );
         }
         rise_transition (dsm_delay) {
           values ( \
           "192.17, 290.62, 550.88, 1237.7, 3049.5", \
-          "192.18, 290.62, 550.88, 1237.7, 3049.5", \
+          "192.16, 290.61, 550.88, 1237.7, 3049.5", \
           "192.17, 290.61, 550.85, 1237.7, 3049.5", \
-          "192.84, 290.57, 550.66, 1237.7, 3049.6", \
-          "296.34, 362.63, 579.46, 1242.9, 3050.1" );
+          "193.55, 290.82, 550.61, 1237.7, 3049.5", \
+          "340.07, 400.31, 599.92, 1247.7, 3050.7" );
         }
         cell_fall (dsm_delay) {
           values ( \
-          "876.15, 914.48, 981.12, 1102.1, 1382.4", \
-          "922.30, 960.81, 1027.9, 1150.7, 1429.2", \
+          "873.27, 911.54, 978.46, 1100.3, 1381.7", \
+          "916.85, 955.31, 1022.4, 1145.1, 1423.4", \
           "1093.0, 1131.6, 1198.7, 1322.0, 1602.3", \
-          "1713.3, 1751.9, 1819.1, 1942.1, 2223.1", \
-          "3830.6, 3884.2, 3970.8, 4108.1, 4392.1" );
+          "1792.6, 1831.2, 1898.5, 2021.6, 2302.6", \
+          "4306.2, 4368.6, 4468.1, 4618.5, 4909.2" );
         }
         fall_transition (dsm_delay) {
           values ( \
-          "178.56, 188.73, 218.78, 337.05, 711.45", \
-          "178.59, 188.74, 218.74, 337.01, 711.42", \
+          "178.57, 188.72, 218.75, 337.04, 711.50", \
+          "178.59, 188.75, 218.68, 336.84, 711.46", \
           "178.66, 188.81, 218.90, 337.10, 711.56", \
-          "179.09, 189.38, 219.52, 337.48, 711.53", \
-          "274.86, 272.05, 279.40, 369.81, 719.56" );
+          "179.22, 189.50, 219.72, 337.23, 711.67", \
+          "324.04, 318.79, 320.99, 401.24, 734.43" );
         }
       }
       internal_power () {
         related_pin : "B";
         rise_power (dsm_energy) {
           values ( \
-          "2.2436, 2.2520, 2.2624, 2.2704, 2.2981", \
-          "2.2348, 2.2434, 2.2550, 2.2626, 2.2849", \
+          "2.2427, 2.2562, 2.2656, 2.2725, 2.2985", \
+          "2.2354, 2.2457, 2.2581, 2.2619, 2.2698", \
           "2.1976, 2.2070, 2.2195, 2.2416, 2.2344", \
-          "2.1477, 2.1565, 2.1710, 2.1882, 2.2147", \
-          "2.1321, 2.1364, 2.1466, 2.1655, 2.1817" );
+          "2.1448, 2.1537, 2.1682, 2.1846, 2.2116", \
+          "2.1379, 2.1413, 2.1503, 2.1637, 2.1753" );
         }
         fall_power (dsm_energy) {
           values ( \
-          "2.2751, 2.2879, 2.3096, 2.3350, 2.3494", \
-          "2.2641, 2.2774, 2.3000, 2.3239, 2.3313", \
+          "2.2758, 2.2895, 2.3108, 2.3358, 2.3505", \
+          "2.2652, 2.2784, 2.3012, 2.3243, 2.3297", \
           "2.2469, 2.2601, 2.2816, 2.3060, 2.3237", \
-          "2.2257, 2.2358, 2.2520, 2.2733, 2.2959", \
-          "2.2087, 2.2141, 2.2246, 2.2410, 2.2639" );
+          "2.2233, 2.2332, 2.2490, 2.2682, 2.2881", \
+          "2.2134, 2.2173, 2.2260, 2.2413, 2.2603" );
         }
       }
     }
@@ -646,7 +648,7 @@ library (dsm_ss_025C_0v50) {
       direction          : output;
       function           : "A";
       max_capacitance    : 124.51;
-      max_transition     : 5073.0;
+      max_transition     : 6042.8;
       related_power_pin  : VPWR;
       related_ground_pin : VGND;
       timing () {
@@ -655,54 +657,54 @@ library (dsm_ss_025C_0v50) {
         timing_type  : combinational;
         cell_rise (dsm_delay) {
           values ( \
-          "273.70, 326.70, 462.10, 812.05, 1737.2", \
-          "330.59, 383.66, 519.23, 871.35, 1795.5", \
+          "270.05, 322.98, 458.97, 809.47, 1736.6", \
+          "323.98, 377.07, 512.62, 864.65, 1788.7", \
           "530.64, 583.30, 718.53, 1071.2, 1998.6", \
-          "1223.0, 1274.9, 1409.7, 1762.4, 2691.3", \
-          "3170.2, 3235.3, 3374.5, 3721.8, 4640.6" );
+          "1305.7, 1357.3, 1491.8, 1844.4, 2773.0", \
+          "3606.5, 3679.4, 3824.8, 4172.7, 5089.9" );
         }
         rise_transition (dsm_delay) {
           values ( \
+          "124.13, 190.40, 365.80, 830.22, 2059.0", \
           "124.14, 190.41, 365.80, 830.22, 2059.0", \
-          "124.14, 190.42, 365.80, 830.20, 2059.0", \
           "124.16, 190.44, 365.81, 830.21, 2059.0", \
-          "125.76, 190.86, 365.86, 830.24, 2059.0", \
-          "233.77, 271.81, 408.93, 845.38, 2061.5" );
+          "127.13, 191.40, 365.85, 830.24, 2058.9", \
+          "273.77, 306.77, 430.86, 855.31, 2064.5" );
         }
         cell_fall (dsm_delay) {
           values ( \
-          "421.17, 440.18, 472.52, 528.66, 655.37", \
-          "469.47, 488.61, 521.31, 579.20, 704.36", \
+          "418.10, 437.03, 469.67, 526.58, 654.41", \
+          "463.81, 482.91, 515.64, 573.33, 698.13", \
           "642.55, 661.62, 694.47, 752.83, 879.65", \
-          "1260.8, 1280.4, 1314.0, 1372.8, 1500.9", \
-          "2842.5, 2903.0, 2993.7, 3110.4, 3274.1" );
+          "1338.5, 1358.5, 1392.4, 1451.3, 1579.1", \
+          "3136.4, 3207.7, 3314.7, 3449.9, 3629.3" );
         }
         fall_transition (dsm_delay) {
           values ( \
-          "90.264, 97.900, 117.00, 172.72, 338.56", \
-          "90.319, 97.972, 117.14, 172.85, 338.56", \
+          "90.280, 97.961, 117.07, 172.65, 338.54", \
+          "90.285, 97.954, 117.07, 172.80, 338.52", \
           "90.457, 98.326, 117.39, 172.88, 338.37", \
-          "94.674, 101.38, 119.02, 173.52, 338.87", \
-          "316.37, 317.02, 318.86, 337.52, 443.92" );
+          "98.671, 103.91, 120.29, 174.04, 339.18", \
+          "375.45, 375.75, 375.99, 390.32, 485.96" );
         }
       }
       internal_power () {
         related_pin : "A";
         rise_power (dsm_energy) {
           values ( \
-          "1.6917, 1.7189, 1.7524, 1.7852, 1.8041", \
-          "1.6812, 1.7078, 1.7384, 1.7707, 1.8143", \
+          "1.6915, 1.7224, 1.7555, 1.7869, 1.8026", \
+          "1.6819, 1.7101, 1.7414, 1.7710, 1.8025", \
           "1.6401, 1.6621, 1.6882, 1.7168, 1.7577", \
-          "1.5782, 1.5989, 1.6245, 1.6544, 1.6647", \
-          "1.5643, 1.5817, 1.6013, 1.6288, 1.6596" );
+          "1.5749, 1.5948, 1.6210, 1.6512, 1.6756", \
+          "1.5802, 1.5859, 1.6071, 1.6362, 1.6638" );
         }
         fall_power (dsm_energy) {
           values ( \
-          "2.5521, 2.5786, 2.6118, 2.6415, 2.6492", \
-          "2.5413, 2.5681, 2.6027, 2.6305, 2.6299", \
+          "2.5523, 2.5812, 2.6138, 2.6424, 2.6510", \
+          "2.5422, 2.5695, 2.6046, 2.6298, 2.6221", \
           "2.5185, 2.5411, 2.5706, 2.5988, 2.6139", \
-          "2.4724, 2.4907, 2.5176, 2.5481, 2.5721", \
-          "2.4865, 2.4941, 2.5100, 2.5347, 2.5652" );
+          "2.4698, 2.4881, 2.5137, 2.5441, 2.5708", \
+          "2.5026, 2.5074, 2.5202, 2.5433, 2.5722" );
         }
       }
     }
@@ -763,7 +765,7 @@ library (dsm_ss_025C_0v50) {
       direction          : output;
       function           : "A^B";
       max_capacitance    : 124.51;
-      max_transition     : 5073.0;
+      max_transition     : 6042.8;
       related_power_pin  : VPWR;
       related_ground_pin : VGND;
       timing () {
@@ -772,54 +774,54 @@ library (dsm_ss_025C_0v50) {
         timing_type  : combinational;
         cell_rise (dsm_delay) {
           values ( \
-          "992.00, 1099.4, 1366.9, 2067.1, 3919.9", \
-          "1037.7, 1145.3, 1413.3, 2115.1, 3966.2", \
+          "989.26, 1096.6, 1364.5, 2065.5, 3919.3", \
+          "1032.2, 1139.8, 1407.8, 2109.5, 3960.3", \
           "1210.6, 1318.2, 1586.2, 2288.7, 4141.5", \
-          "1836.6, 1944.3, 2212.7, 2915.4, 4767.9", \
-          "4008.8, 4128.5, 4395.0, 5093.7, 6945.9" );
+          "1915.9, 2023.7, 2292.1, 2994.7, 4846.9", \
+          "4576.3, 4708.9, 4979.8, 5674.5, 7524.6" );
         }
         rise_transition (dsm_delay) {
           values ( \
-          "213.06, 331.82, 673.38, 1600.5, 4057.9", \
+          "213.08, 331.83, 673.37, 1600.5, 4057.9", \
           "213.07, 331.83, 673.37, 1600.5, 4057.9", \
           "213.08, 331.82, 673.38, 1600.5, 4057.9", \
-          "213.18, 331.96, 673.37, 1600.5, 4057.9", \
-          "295.77, 375.46, 682.17, 1601.1, 4058.4" );
+          "213.30, 331.97, 673.38, 1600.5, 4057.9", \
+          "348.92, 414.49, 696.21, 1601.9, 4058.4" );
         }
         cell_fall (dsm_delay) {
           values ( \
-          "860.40, 911.96, 990.50, 1116.8, 1380.9", \
-          "918.99, 970.82, 1050.3, 1180.2, 1443.7", \
+          "856.24, 907.62, 987.08, 1114.3, 1381.0", \
+          "912.46, 964.27, 1043.7, 1173.5, 1435.9", \
           "1113.8, 1165.6, 1245.3, 1376.1, 1641.7", \
-          "1707.0, 1759.0, 1838.8, 1970.5, 2237.5", \
-          "3341.0, 3426.8, 3541.3, 3697.9, 3976.3" );
+          "1772.7, 1824.7, 1904.5, 2036.2, 2303.2", \
+          "3707.5, 3806.7, 3938.0, 4108.5, 4395.5" );
         }
         fall_transition (dsm_delay) {
           values ( \
-          "176.06, 192.79, 234.14, 348.26, 676.97", \
-          "176.07, 192.79, 234.08, 348.16, 676.73", \
+          "176.08, 192.75, 234.11, 348.16, 676.85", \
+          "176.06, 192.78, 234.12, 348.10, 676.71", \
           "176.04, 192.82, 234.12, 348.22, 676.83", \
-          "175.94, 192.64, 234.16, 348.89, 676.71", \
-          "311.69, 314.64, 329.69, 410.77, 705.39" );
+          "175.95, 192.76, 234.17, 348.79, 676.79", \
+          "362.89, 364.56, 375.17, 446.60, 729.31" );
         }
       }
       internal_power () {
         related_pin : "A";
         rise_power (dsm_energy) {
           values ( \
-          "2.0945, 2.1032, 2.1122, 2.1260, 2.1377", \
-          "2.0893, 2.0986, 2.1090, 2.1220, 2.1289", \
+          "2.0950, 2.1049, 2.1139, 2.1276, 2.1392", \
+          "2.0894, 2.0989, 2.1093, 2.1207, 2.1253", \
           "2.1021, 2.1117, 2.1221, 2.1354, 2.1482", \
-          "2.1556, 2.1656, 2.1771, 2.1890, 2.1974", \
-          "1.1369, 1.1427, 1.1561, 1.1717, 1.1869" );
+          "2.1599, 2.1703, 2.1815, 2.1932, 2.2029", \
+          "1.1429, 1.1524, 1.1632, 1.1786, 1.1941" );
         }
         fall_power (dsm_energy) {
           values ( \
-          "1.2481, 1.2597, 1.2732, 1.2800, 1.2878", \
-          "1.2488, 1.2621, 1.2799, 1.2907, 1.2976", \
+          "1.2455, 1.2619, 1.2753, 1.2811, 1.2951", \
+          "1.2493, 1.2630, 1.2812, 1.2817, 1.2895", \
           "1.2345, 1.2491, 1.2667, 1.2786, 1.2833", \
-          "1.2228, 1.2364, 1.2525, 1.2654, 1.2738", \
-          "1.8886, 1.8950, 1.9057, 1.9199, 1.9347" );
+          "1.2226, 1.2362, 1.2521, 1.2652, 1.2745", \
+          "1.8971, 1.9021, 1.9117, 1.9248, 1.9394" );
         }
       }
       timing () {
@@ -828,54 +830,54 @@ library (dsm_ss_025C_0v50) {
         timing_type  : combinational;
         cell_rise (dsm_delay) {
           values ( \
-          "1248.7, 1357.1, 1626.2, 2327.9, 4182.0", \
-          "1295.3, 1403.8, 1673.3, 2376.8, 4229.0", \
+          "1245.9, 1354.2, 1623.6, 2326.1, 4181.2", \
+          "1289.8, 1398.3, 1667.8, 2371.1, 4223.1", \
           "1467.4, 1575.9, 1845.3, 2549.5, 4403.8", \
-          "2088.5, 2196.9, 2466.7, 3171.2, 5025.9", \
-          "4038.1, 4146.7, 4416.2, 5120.3, 6976.3" );
+          "2167.8, 2276.2, 2546.1, 3250.6, 5105.4", \
+          "4456.6, 4565.2, 4834.6, 5538.7, 7394.4" );
         }
         rise_transition (dsm_delay) {
           values ( \
-          "213.58, 332.31, 673.86, 1601.0, 4058.4", \
-          "213.60, 332.29, 673.87, 1601.0, 4058.4", \
+          "213.59, 332.29, 673.87, 1601.0, 4058.4", \
+          "213.60, 332.30, 673.86, 1601.0, 4058.4", \
           "213.66, 332.30, 673.88, 1601.0, 4058.4", \
-          "213.79, 332.43, 673.89, 1601.0, 4058.4", \
-          "215.65, 333.38, 674.09, 1601.0, 4058.4" );
+          "213.80, 332.44, 673.89, 1601.0, 4058.4", \
+          "216.91, 334.23, 674.25, 1601.0, 4058.4" );
         }
         cell_fall (dsm_delay) {
           values ( \
-          "1285.9, 1336.5, 1415.2, 1545.0, 1811.7", \
-          "1333.0, 1383.7, 1462.9, 1594.2, 1859.4", \
+          "1283.0, 1333.5, 1412.6, 1543.0, 1811.1", \
+          "1327.4, 1378.2, 1457.3, 1588.6, 1853.3", \
           "1505.2, 1555.9, 1635.1, 1767.3, 2034.0", \
-          "2118.8, 2169.6, 2249.1, 2381.6, 2648.8", \
-          "4241.2, 4293.6, 4374.6, 4508.3, 4776.8" );
+          "2197.1, 2247.9, 2327.4, 2460.1, 2727.1", \
+          "4753.0, 4810.9, 4898.2, 5037.6, 5308.1" );
         }
         fall_transition (dsm_delay) {
           values ( \
-          "172.07, 189.39, 231.68, 347.04, 674.98", \
-          "172.03, 189.42, 231.68, 347.08, 674.94", \
+          "172.07, 189.38, 231.72, 347.09, 675.12", \
+          "172.05, 189.42, 231.72, 347.10, 674.99", \
           "172.04, 189.38, 231.69, 347.45, 675.01", \
-          "172.27, 189.50, 231.90, 347.91, 674.88", \
-          "183.57, 197.51, 236.84, 349.94, 675.40" );
+          "172.27, 189.59, 231.90, 347.90, 674.74", \
+          "203.27, 217.37, 254.77, 361.69, 679.79" );
         }
       }
       internal_power () {
         related_pin : "B";
         rise_power (dsm_energy) {
           values ( \
-          "2.4387, 2.4525, 2.4708, 2.4951, 2.5181", \
-          "2.4293, 2.4435, 2.4623, 2.4845, 2.5071", \
+          "2.4393, 2.4540, 2.4721, 2.4959, 2.5189", \
+          "2.4301, 2.4445, 2.4635, 2.4855, 2.5045", \
           "2.4133, 2.4276, 2.4462, 2.4695, 2.4910", \
-          "2.3852, 2.3993, 2.4187, 2.4429, 2.4614", \
-          "2.3659, 2.3774, 2.3939, 2.4152, 2.4385" );
+          "2.3829, 2.3969, 2.4164, 2.4390, 2.4641", \
+          "2.3664, 2.3783, 2.3945, 2.4143, 2.4331" );
         }
         fall_power (dsm_energy) {
           values ( \
-          "2.2817, 2.2857, 2.2939, 2.3089, 2.3202", \
-          "2.2738, 2.2780, 2.2872, 2.3019, 2.3075", \
+          "2.2823, 2.2869, 2.2952, 2.3098, 2.3215", \
+          "2.2744, 2.2788, 2.2880, 2.3018, 2.3047", \
           "2.2635, 2.2680, 2.2768, 2.2905, 2.3056", \
-          "2.2468, 2.2509, 2.2584, 2.2719, 2.2893", \
-          "2.2366, 2.2382, 2.2417, 2.2507, 2.2667" );
+          "2.2452, 2.2491, 2.2569, 2.2693, 2.2854", \
+          "2.2411, 2.2416, 2.2439, 2.2525, 2.2669" );
         }
       }
     }

@@ -32,8 +32,10 @@
  *   heaviest net  9 x dsm_xnor2_2 B, 1 x the largest input of the library,
  *                 and 1.5 x 17.324 fF of wire
  *   slews         geometric, the reference slew in the middle and the top at first
- *                 8 reference slews, raised while the slowest output slew at the
- *                 largest load is above it
+ *                 1.2500 x 1.2 x 1218.1 ns = 1827.2 ns, the drive limit of the
+ *                 weakest drive, a margin for the input slew and the slower dsm_inv_2
+ *                 edge at the reference slew and the top load. The top is raised
+ *                 while the slowest output slew at the largest load is above it
  *   limits        max_capacitance and max_transition are the table edges
  *
  * Units: ns, fF, fJ for energy per transition, pW.
@@ -59,7 +61,7 @@ library (dsm_tt_025C_0v50) {
   nom_process                   : 1.0;
   nom_temperature               : 25;
   nom_voltage                   : 0.5;
-  default_max_transition        : 1613.4;
+  default_max_transition        : 1827.2;
   default_operating_conditions  : tt_025C_0v50;
 
   operating_conditions (tt_025C_0v50) {
@@ -76,14 +78,14 @@ library (dsm_tt_025C_0v50) {
   lu_table_template (dsm_delay) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
-    index_1 ("10.887, 37.986, 132.53, 462.42, 1613.4");
+    index_1 ("9.6132, 35.694, 132.53, 492.11, 1827.2");
     index_2 ("2.5431, 6.7270, 17.795, 47.071, 124.51");
   }
 
   power_lut_template (dsm_energy) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
-    index_1 ("10.887, 37.986, 132.53, 462.42, 1613.4");
+    index_1 ("9.6132, 35.694, 132.53, 492.11, 1827.2");
     index_2 ("2.5431, 6.7270, 17.795, 47.071, 124.51");
   }
 
@@ -126,7 +128,7 @@ library (dsm_tt_025C_0v50) {
       direction          : output;
       function           : "!A";
       max_capacitance    : 124.51;
-      max_transition     : 1613.4;
+      max_transition     : 1827.2;
       related_power_pin  : VPWR;
       related_ground_pin : VGND;
       timing () {
@@ -135,54 +137,54 @@ library (dsm_tt_025C_0v50) {
         timing_type  : combinational;
         cell_rise (dsm_delay) {
           values ( \
-          "52.463, 82.857, 161.76, 368.93, 915.57", \
-          "67.338, 97.872, 177.17, 384.88, 931.85", \
+          "51.816, 82.195, 160.96, 367.64, 915.46", \
+          "66.037, 96.570, 175.86, 383.52, 930.76", \
           "122.66, 152.92, 232.14, 440.26, 988.57", \
-          "281.11, 340.30, 427.72, 635.33, 1184.0", \
-          "547.87, 728.18, 993.61, 1320.1, 1868.3" );
+          "291.95, 354.78, 445.38, 652.96, 1201.6", \
+          "578.65, 777.66, 1073.7, 1441.1, 1996.0" );
         }
         rise_transition (dsm_delay) {
           values ( \
-          "46.807, 86.971, 193.25, 474.41, 1218.1", \
-          "46.808, 86.972, 193.25, 474.41, 1218.1", \
+          "46.804, 86.971, 193.25, 474.41, 1218.1", \
+          "46.808, 86.976, 193.25, 474.41, 1218.1", \
           "49.624, 86.974, 193.25, 474.41, 1218.1", \
-          "135.53, 147.22, 209.14, 474.41, 1218.1", \
-          "415.84, 473.95, 530.13, 616.28, 1220.5" );
+          "143.96, 156.28, 213.53, 474.41, 1218.1", \
+          "459.36, 527.60, 594.90, 668.84, 1229.4" );
         }
         cell_fall (dsm_delay) {
           values ( \
-          "12.518, 15.792, 24.632, 48.014, 108.21", \
-          "31.253, 34.718, 43.586, 66.906, 127.46", \
+          "11.638, 14.947, 23.610, 46.202, 108.18", \
+          "29.694, 33.118, 41.980, 65.277, 126.31", \
           "85.129, 95.325, 109.02, 132.65, 194.44", \
-          "216.81, 252.15, 299.70, 355.21, 423.38", \
-          "502.36, 615.20, 773.66, 962.44, 1167.5" );
+          "226.63, 264.17, 314.71, 373.71, 444.02", \
+          "543.05, 668.70, 846.42, 1059.2, 1291.2" );
         }
         fall_transition (dsm_delay) {
           values ( \
-          "5.8642, 10.880, 24.064, 58.960, 151.45", \
-          "7.4540, 11.366, 24.090, 59.033, 151.46", \
+          "5.8440, 10.830, 24.062, 58.989, 151.45", \
+          "7.1727, 11.287, 24.082, 59.033, 151.46", \
           "25.091, 26.658, 31.209, 59.632, 151.49", \
-          "90.292, 94.515, 98.805, 103.34, 160.28", \
-          "296.60, 319.73, 339.67, 352.85, 362.16" );
+          "96.099, 100.58, 105.14, 109.47, 162.55", \
+          "331.11, 358.85, 383.12, 398.85, 409.38" );
         }
       }
       internal_power () {
         related_pin : "A";
         rise_power (dsm_energy) {
           values ( \
-          "0.90363, 0.91441, 0.92698, 0.93468, 0.93426", \
-          "0.87462, 0.89141, 0.91032, 0.92037, 0.90805", \
+          "0.90519, 0.91723, 0.92484, 0.93439, 0.93427", \
+          "0.87603, 0.89299, 0.91073, 0.92458, 0.92346", \
           "0.84972, 0.86392, 0.88271, 0.90261, 0.91614", \
-          "0.84605, 0.85118, 0.86179, 0.87674, 0.89357", \
-          "0.92611, 0.90960, 0.89212, 0.88077, 0.87975" );
+          "0.84703, 0.85152, 0.86141, 0.87571, 0.89219", \
+          "0.94546, 0.92554, 0.90305, 0.88641, 0.88147" );
         }
         fall_power (dsm_energy) {
           values ( \
-          "-0.098320, -0.091602, -0.086371, -0.084053, -0.081663", \
-          "-0.12252, -0.10688, -0.094380, -0.087928, -0.085235", \
+          "-0.097951, -0.091786, -0.086926, -0.083144, -0.081425", \
+          "-0.12094, -0.10569, -0.094041, -0.087106, -0.084385", \
           "-0.15141, -0.13424, -0.11382, -0.097677, -0.088893", \
-          "-0.15498, -0.14938, -0.13644, -0.11722, -0.10007", \
-          "-0.056216, -0.075045, -0.095593, -0.10764, -0.10573" );
+          "-0.15353, -0.14881, -0.13688, -0.11816, -0.10080", \
+          "-0.033653, -0.055811, -0.081651, -0.099929, -0.10275" );
         }
       }
     }
@@ -296,7 +298,7 @@ library (dsm_tt_025C_0v50) {
       direction          : output;
       function           : "!(A^B)";
       max_capacitance    : 124.51;
-      max_transition     : 1613.4;
+      max_transition     : 1827.2;
       related_power_pin  : VPWR;
       related_ground_pin : VGND;
       timing () {
@@ -305,54 +307,54 @@ library (dsm_tt_025C_0v50) {
         timing_type  : combinational;
         cell_rise (dsm_delay) {
           values ( \
-          "93.411, 113.41, 169.54, 348.86, 767.25", \
-          "112.35, 133.07, 188.01, 361.73, 781.30", \
+          "92.150, 112.26, 169.03, 347.92, 767.19", \
+          "110.96, 131.69, 186.58, 360.62, 780.29", \
           "162.51, 182.97, 238.32, 409.49, 832.39", \
-          "345.15, 363.30, 414.21, 581.42, 1010.6", \
-          "807.88, 829.22, 883.86, 1154.0, 1561.8" );
+          "360.10, 378.35, 429.16, 596.96, 1026.5", \
+          "877.14, 899.59, 955.06, 1243.8, 1661.8" );
         }
         rise_transition (dsm_delay) {
           values ( \
-          "115.50, 151.16, 208.95, 459.18, 1113.3", \
-          "115.59, 151.67, 245.48, 459.06, 1113.1", \
+          "115.19, 150.91, 209.00, 459.20, 1113.4", \
+          "115.75, 151.83, 245.59, 459.08, 1113.1", \
           "103.98, 140.01, 235.73, 458.68, 1111.9", \
-          "105.20, 136.35, 224.48, 457.21, 1107.9", \
-          "162.64, 182.81, 251.26, 658.84, 1127.6" );
+          "106.16, 136.98, 224.78, 457.90, 1107.5", \
+          "174.65, 193.23, 258.43, 721.20, 1152.1" );
         }
         cell_fall (dsm_delay) {
           values ( \
-          "160.21, 165.95, 177.38, 200.12, 259.24", \
-          "174.94, 180.75, 192.31, 215.30, 274.61", \
+          "159.58, 165.31, 176.65, 198.92, 259.20", \
+          "173.63, 179.47, 191.00, 213.98, 273.54", \
           "230.17, 235.93, 247.49, 270.69, 331.14", \
-          "426.62, 432.46, 444.09, 467.43, 528.47", \
-          "952.83, 967.34, 993.45, 1033.1, 1099.8" );
+          "444.30, 450.14, 461.85, 485.15, 546.19", \
+          "1023.7, 1039.9, 1068.9, 1112.4, 1181.8" );
         }
         fall_transition (dsm_delay) {
           values ( \
-          "82.784, 79.516, 76.128, 90.387, 170.39", \
-          "82.053, 78.604, 75.372, 90.243, 170.40", \
+          "82.860, 79.581, 76.190, 90.533, 170.44", \
+          "82.082, 78.645, 75.399, 90.255, 170.44", \
           "81.456, 77.683, 74.347, 89.532, 170.37", \
-          "81.153, 76.852, 73.206, 89.069, 170.37", \
-          "173.25, 166.85, 155.57, 149.31, 196.19" );
+          "82.060, 77.432, 73.479, 89.089, 170.07", \
+          "188.95, 182.73, 171.26, 162.95, 204.40" );
         }
       }
       internal_power () {
         related_pin : "A";
         rise_power (dsm_energy) {
           values ( \
-          "2.4227, 2.3540, 3.7742, 3.7955, 3.8100", \
-          "2.5791, 2.5454, 2.4760, 3.7268, 3.7391", \
+          "2.4010, 2.3403, 3.7764, 3.7970, 3.8123", \
+          "2.5697, 2.5366, 2.4654, 3.7356, 3.7630", \
           "2.7871, 2.7562, 2.6862, 3.6333, 3.6917", \
-          "3.0755, 3.0430, 2.9692, 3.5621, 3.6103", \
-          "3.6282, 3.5924, 3.5126, 3.6745, 3.6568" );
+          "3.0940, 3.0614, 2.9874, 3.5614, 3.6052", \
+          "3.7173, 3.6809, 3.5997, 3.7122, 3.6830" );
         }
         fall_power (dsm_energy) {
           values ( \
-          "4.5992, 4.5401, 4.4342, 4.2649, 4.0829", \
-          "4.6950, 4.6366, 4.5154, 4.3181, 4.0807", \
+          "4.5915, 4.5372, 4.4262, 4.2565, 4.0792", \
+          "4.6895, 4.6311, 4.5090, 4.3158, 4.0920", \
           "4.8485, 4.7974, 4.6875, 4.4912, 4.2307", \
-          "5.2097, 5.1616, 5.0551, 4.8567, 4.5643", \
-          "5.8396, 5.7903, 5.6825, 5.4783, 5.1567" );
+          "5.2334, 5.1853, 5.0793, 4.8797, 4.5845", \
+          "5.9325, 5.8823, 5.7739, 5.5683, 5.2420" );
         }
       }
       timing () {
@@ -361,54 +363,54 @@ library (dsm_tt_025C_0v50) {
         timing_type  : combinational;
         cell_rise (dsm_delay) {
           values ( \
-          "206.84, 230.42, 287.37, 434.95, 829.78", \
-          "221.86, 245.60, 302.75, 450.72, 845.78", \
+          "206.15, 229.74, 286.57, 433.69, 829.71", \
+          "220.56, 244.30, 301.45, 449.37, 844.69", \
           "276.69, 300.45, 357.70, 505.98, 902.33", \
-          "471.08, 495.02, 552.23, 700.55, 1097.4", \
-          "1033.0, 1089.0, 1189.3, 1366.9, 1770.0" );
+          "488.52, 512.47, 569.68, 718.02, 1114.9", \
+          "1110.0, 1173.4, 1287.6, 1484.3, 1893.2" );
         }
         rise_transition (dsm_delay) {
           values ( \
-          "199.01, 230.59, 315.11, 542.96, 1156.9", \
-          "199.02, 230.61, 315.11, 543.01, 1156.9", \
+          "199.02, 230.59, 315.11, 542.97, 1156.9", \
+          "199.03, 230.60, 315.12, 542.99, 1156.9", \
           "198.90, 230.54, 315.09, 542.95, 1156.9", \
-          "226.20, 251.28, 324.61, 543.80, 1156.9", \
-          "566.96, 581.62, 615.31, 731.47, 1212.0" );
+          "232.07, 256.33, 327.93, 544.34, 1156.9", \
+          "629.98, 646.46, 682.47, 787.17, 1242.0" );
         }
         cell_fall (dsm_delay) {
           values ( \
-          "169.98, 174.68, 185.95, 212.70, 280.71", \
-          "184.78, 189.57, 200.89, 227.80, 295.93", \
+          "169.33, 174.04, 185.20, 211.49, 280.69", \
+          "183.49, 188.27, 199.59, 226.49, 294.87", \
           "239.74, 244.53, 255.90, 282.98, 352.09", \
-          "435.60, 440.40, 451.77, 478.90, 548.25", \
-          "962.28, 971.67, 991.37, 1027.8, 1142.3" );
+          "453.21, 457.98, 469.35, 496.45, 565.68", \
+          "1032.9, 1043.4, 1065.2, 1104.3, 1256.5" );
         }
         fall_transition (dsm_delay) {
           values ( \
-          "23.113, 27.203, 38.795, 71.336, 162.68", \
-          "23.166, 27.181, 38.749, 71.328, 162.68", \
+          "23.137, 27.211, 38.773, 71.316, 162.66", \
+          "23.117, 27.222, 38.785, 71.292, 162.66", \
           "23.201, 27.283, 38.772, 71.344, 162.70", \
-          "23.631, 27.688, 39.071, 71.506, 162.70", \
-          "86.010, 79.783, 75.993, 96.146, 347.69" );
+          "23.913, 27.719, 39.208, 71.538, 162.70", \
+          "99.074, 93.511, 85.868, 103.64, 390.53" );
         }
       }
       internal_power () {
         related_pin : "B";
         rise_power (dsm_energy) {
           values ( \
-          "6.1921, 6.1861, 6.1889, 6.1867, 6.1758", \
-          "6.1438, 6.1480, 6.1547, 6.1551, 6.1188", \
+          "6.1941, 6.1913, 6.1860, 6.1871, 6.1775", \
+          "6.1464, 6.1511, 6.1561, 6.1629, 6.1464", \
           "6.0838, 6.0890, 6.0994, 6.1154, 6.1245", \
-          "6.0259, 6.0325, 6.0460, 6.0617, 6.0865", \
-          "6.1020, 6.0954, 6.0838, 6.0667, 6.0481" );
+          "6.0235, 6.0297, 6.0431, 6.0600, 6.0822", \
+          "6.1348, 6.1266, 6.1113, 6.0902, 6.0841" );
         }
         fall_power (dsm_energy) {
           values ( \
-          "5.6259, 5.6277, 5.6419, 5.6444, 5.6210", \
-          "5.5673, 5.5764, 5.5886, 5.5910, 5.5665", \
+          "5.6289, 5.6345, 5.6408, 5.6494, 5.6247", \
+          "5.5703, 5.5797, 5.5905, 5.5988, 5.5941", \
           "5.4969, 5.5062, 5.5201, 5.5279, 5.5197", \
-          "5.4189, 5.4285, 5.4474, 5.4683, 5.4704", \
-          "5.5163, 5.5246, 5.5399, 5.5614, 3.8650" );
+          "5.4171, 5.4261, 5.4428, 5.4732, 5.4597", \
+          "5.5519, 5.5616, 5.5704, 5.5967, 3.8859" );
         }
       }
     }
@@ -469,7 +471,7 @@ library (dsm_tt_025C_0v50) {
       direction          : output;
       function           : "A&B";
       max_capacitance    : 124.51;
-      max_transition     : 1613.4;
+      max_transition     : 1827.2;
       related_power_pin  : VPWR;
       related_ground_pin : VGND;
       timing () {
@@ -478,54 +480,54 @@ library (dsm_tt_025C_0v50) {
         timing_type  : combinational;
         cell_rise (dsm_delay) {
           values ( \
-          "97.734, 124.60, 197.90, 395.26, 919.95", \
-          "116.46, 143.42, 216.70, 414.32, 939.58", \
+          "96.844, 123.75, 196.84, 393.24, 919.95", \
+          "114.89, 141.84, 215.13, 412.74, 938.37", \
           "181.48, 208.19, 281.04, 478.17, 1004.0", \
-          "388.33, 415.66, 489.20, 685.39, 1208.7", \
-          "911.31, 941.74, 1020.4, 1230.9, 1784.4" );
+          "404.92, 432.38, 506.24, 702.85, 1225.9", \
+          "991.54, 1022.9, 1102.1, 1313.3, 1871.0" );
         }
         rise_transition (dsm_delay) {
           values ( \
-          "79.899, 121.11, 231.05, 521.99, 1290.7", \
-          "79.954, 121.15, 231.06, 522.00, 1290.7", \
+          "79.901, 121.11, 231.05, 522.00, 1290.7", \
+          "79.948, 121.14, 231.06, 521.99, 1290.7", \
           "80.240, 121.36, 231.18, 522.01, 1290.7", \
-          "80.735, 121.86, 231.40, 521.98, 1290.7", \
-          "98.632, 133.97, 237.29, 525.94, 1293.0" );
+          "80.847, 121.97, 231.46, 521.98, 1290.7", \
+          "104.48, 138.31, 239.28, 526.67, 1294.7" );
         }
         cell_fall (dsm_delay) {
           values ( \
-          "208.30, 216.88, 232.91, 263.52, 335.14", \
-          "223.29, 231.95, 248.03, 278.80, 350.55", \
+          "207.62, 216.22, 232.14, 262.30, 335.10", \
+          "222.00, 230.65, 246.74, 277.48, 349.50", \
           "278.34, 286.94, 303.04, 333.97, 406.66", \
-          "474.29, 483.01, 499.21, 530.39, 603.04", \
-          "1068.3, 1084.9, 1112.4, 1153.9, 1231.4" );
+          "492.02, 500.74, 516.93, 548.09, 620.75", \
+          "1153.1, 1171.5, 1202.1, 1247.0, 1326.6" );
         }
         fall_transition (dsm_delay) {
           values ( \
-          "57.917, 59.962, 67.670, 98.229, 199.28", \
-          "57.953, 59.971, 67.611, 98.250, 199.27", \
+          "57.934, 59.990, 67.657, 98.254, 199.29", \
+          "57.931, 59.985, 67.661, 98.234, 199.29", \
           "57.903, 59.916, 67.519, 98.164, 199.18", \
-          "57.226, 59.314, 67.130, 98.064, 199.31", \
-          "115.72, 114.58, 114.17, 130.08, 213.93" );
+          "57.203, 59.276, 67.054, 98.026, 199.22", \
+          "128.74, 127.63, 126.53, 140.31, 220.20" );
         }
       }
       internal_power () {
         related_pin : "A";
         rise_power (dsm_energy) {
           values ( \
-          "1.8290, 1.8174, 1.8131, 1.7997, 1.7450", \
-          "1.8222, 1.8177, 1.8104, 1.7919, 1.7254", \
+          "1.8264, 1.8166, 1.8019, 1.7893, 1.7437", \
+          "1.8223, 1.8183, 1.8085, 1.8042, 1.7652", \
           "1.8133, 1.8090, 1.8004, 1.7852, 1.7929", \
-          "1.8109, 1.8061, 1.7982, 1.7873, 1.7806", \
-          "1.8629, 1.8565, 1.8457, 1.8319, 1.8136" );
+          "1.8116, 1.8067, 1.7986, 1.7903, 1.7566", \
+          "1.8757, 1.8689, 1.8575, 1.8432, 1.8253" );
         }
         fall_power (dsm_energy) {
           values ( \
-          "2.5037, 2.4829, 2.4497, 2.4052, 2.3700", \
-          "2.4939, 2.4760, 2.4425, 2.3965, 2.3538", \
+          "2.5039, 2.4845, 2.4490, 2.4052, 2.3706", \
+          "2.4944, 2.4766, 2.4426, 2.3979, 2.3599", \
           "2.5007, 2.4836, 2.4521, 2.4066, 2.3636", \
-          "2.5924, 2.5761, 2.5430, 2.4895, 2.4218", \
-          "2.8099, 2.7894, 2.7472, 2.6790, 2.5870" );
+          "2.5999, 2.5836, 2.5504, 2.4961, 2.4266", \
+          "2.8435, 2.8219, 2.7784, 2.7081, 2.6131" );
         }
       }
       timing () {
@@ -534,54 +536,54 @@ library (dsm_tt_025C_0v50) {
         timing_type  : combinational;
         cell_rise (dsm_delay) {
           values ( \
-          "102.51, 131.85, 209.22, 410.60, 938.38", \
-          "121.06, 150.45, 227.83, 429.50, 958.12", \
+          "101.63, 131.00, 208.18, 408.82, 938.07", \
+          "119.50, 148.90, 226.27, 427.91, 956.78", \
           "185.31, 214.68, 292.13, 494.14, 1023.6", \
-          "389.95, 418.92, 496.27, 698.42, 1228.5", \
-          "924.52, 954.54, 1029.3, 1229.1, 1759.0" );
+          "406.52, 435.42, 512.72, 714.87, 1244.9", \
+          "1007.1, 1038.7, 1113.8, 1312.7, 1842.3" );
         }
         rise_transition (dsm_delay) {
           values ( \
-          "78.445, 120.25, 230.64, 521.96, 1290.7", \
-          "78.445, 120.25, 230.64, 521.96, 1290.7", \
+          "78.446, 120.25, 230.64, 521.96, 1290.7", \
+          "78.444, 120.26, 230.63, 521.96, 1290.7", \
           "78.442, 120.26, 230.63, 521.95, 1290.7", \
-          "78.669, 120.28, 230.58, 521.93, 1290.7", \
-          "114.00, 143.28, 238.90, 523.29, 1290.9" );
+          "78.829, 120.32, 230.58, 521.94, 1290.7", \
+          "124.76, 151.93, 243.11, 524.10, 1291.0" );
         }
         cell_fall (dsm_delay) {
           values ( \
-          "260.13, 271.61, 291.25, 324.42, 392.72", \
-          "275.02, 286.57, 306.26, 339.61, 408.00", \
+          "259.45, 270.93, 290.48, 323.18, 392.70", \
+          "273.74, 285.29, 304.97, 338.30, 406.96", \
           "329.58, 341.13, 360.85, 394.27, 463.67", \
-          "524.80, 536.36, 556.15, 589.49, 659.19", \
-          "1155.8, 1174.5, 1204.1, 1246.5, 1320.2" );
+          "542.44, 554.02, 573.80, 607.16, 676.93", \
+          "1250.1, 1271.0, 1303.9, 1350.2, 1426.6" );
         }
         fall_transition (dsm_delay) {
           values ( \
-          "54.193, 56.493, 63.453, 90.776, 179.04", \
-          "54.188, 56.494, 63.433, 90.790, 179.05", \
+          "54.181, 56.488, 63.437, 90.755, 179.00", \
+          "54.190, 56.484, 63.451, 90.784, 179.02", \
           "54.212, 56.540, 63.513, 90.805, 179.01", \
-          "54.500, 56.870, 63.793, 90.860, 179.07", \
-          "97.677, 95.138, 94.260, 111.28, 187.24" );
+          "54.558, 56.943, 63.781, 90.973, 179.08", \
+          "110.16, 107.09, 105.32, 120.52, 192.79" );
         }
       }
       internal_power () {
         related_pin : "B";
         rise_power (dsm_energy) {
           values ( \
-          "2.2125, 2.2201, 2.2373, 2.2393, 2.2612", \
-          "2.1979, 2.2078, 2.2215, 2.2259, 2.2129", \
+          "2.2113, 2.2202, 2.2308, 2.2394, 2.2597", \
+          "2.1991, 2.2096, 2.2209, 2.2337, 2.2401", \
           "2.1528, 2.1628, 2.1790, 2.1925, 2.1943", \
-          "2.1034, 2.1129, 2.1280, 2.1439, 2.1511", \
-          "2.1208, 2.1244, 2.1318, 2.1410, 2.1570" );
+          "2.1016, 2.1109, 2.1256, 2.1438, 2.1591", \
+          "2.1311, 2.1339, 2.1392, 2.1501, 2.1572" );
         }
         fall_power (dsm_energy) {
           values ( \
-          "2.2941, 2.3091, 2.3349, 2.3574, 2.3650", \
-          "2.2806, 2.2972, 2.3227, 2.3446, 2.3458", \
+          "2.2946, 2.3105, 2.3344, 2.3573, 2.3663", \
+          "2.2815, 2.2980, 2.3233, 2.3464, 2.3510", \
           "2.2619, 2.2775, 2.3016, 2.3250, 2.3347", \
-          "2.2382, 2.2492, 2.2675, 2.2896, 2.3052", \
-          "2.2511, 2.2545, 2.2620, 2.2793, 2.3008" );
+          "2.2365, 2.2473, 2.2653, 2.2875, 2.3039", \
+          "2.2632, 2.2640, 2.2708, 2.2849, 2.3063" );
         }
       }
     }
@@ -646,7 +648,7 @@ library (dsm_tt_025C_0v50) {
       direction          : output;
       function           : "A";
       max_capacitance    : 124.51;
-      max_transition     : 1613.4;
+      max_transition     : 1827.2;
       related_power_pin  : VPWR;
       related_ground_pin : VGND;
       timing () {
@@ -655,54 +657,54 @@ library (dsm_tt_025C_0v50) {
         timing_type  : combinational;
         cell_rise (dsm_delay) {
           values ( \
-          "77.474, 93.176, 133.49, 237.81, 510.10", \
-          "96.189, 111.95, 152.14, 256.48, 530.04", \
+          "76.587, 92.326, 132.47, 235.99, 509.99", \
+          "94.616, 110.38, 150.58, 254.89, 528.71", \
           "160.86, 176.49, 216.61, 321.14, 595.87", \
-          "375.26, 390.52, 430.18, 534.50, 809.36", \
-          "942.01, 964.28, 1007.5, 1110.4, 1382.0" );
+          "392.95, 408.21, 447.78, 552.01, 826.85", \
+          "1029.3, 1053.9, 1099.2, 1202.5, 1473.7" );
         }
         rise_transition (dsm_delay) {
           values ( \
-          "36.404, 56.456, 109.52, 250.07, 621.94", \
-          "36.401, 56.455, 109.53, 250.08, 621.94", \
+          "36.406, 56.447, 109.53, 250.07, 621.94", \
+          "36.407, 56.457, 109.53, 250.08, 621.94", \
           "36.410, 56.466, 109.53, 250.07, 621.93", \
-          "38.136, 57.121, 109.62, 250.07, 621.93", \
-          "83.196, 92.539, 129.26, 257.18, 623.44" );
+          "38.738, 57.422, 109.68, 250.08, 621.92", \
+          "93.855, 102.18, 135.72, 259.98, 624.35" );
         }
         cell_fall (dsm_delay) {
           values ( \
-          "156.01, 163.87, 176.68, 196.08, 230.70", \
-          "171.78, 179.70, 192.56, 212.09, 246.87", \
+          "155.28, 163.14, 175.86, 194.79, 230.58", \
+          "170.45, 178.36, 191.20, 210.72, 245.77", \
           "227.78, 235.69, 248.56, 268.29, 304.06", \
-          "424.89, 432.93, 445.99, 465.93, 502.12", \
-          "937.55, 960.10, 993.81, 1036.1, 1089.0" );
+          "442.54, 450.62, 463.75, 483.70, 520.02", \
+          "1004.2, 1029.5, 1067.5, 1114.9, 1172.5" );
         }
         fall_transition (dsm_delay) {
           values ( \
-          "37.578, 40.291, 45.681, 59.155, 99.820", \
-          "37.578, 40.306, 45.708, 59.081, 99.792", \
+          "37.573, 40.283, 45.666, 59.126, 99.794", \
+          "37.583, 40.286, 45.707, 59.094, 99.742", \
           "37.622, 40.348, 45.803, 59.173, 99.774", \
-          "38.673, 41.255, 46.420, 59.531, 99.742", \
-          "118.72, 119.14, 119.19, 121.90, 143.29" );
+          "39.073, 41.538, 46.626, 59.606, 99.965", \
+          "133.98, 134.56, 134.56, 136.48, 155.30" );
         }
       }
       internal_power () {
         related_pin : "A";
         rise_power (dsm_energy) {
           values ( \
-          "1.6820, 1.7109, 1.7523, 1.7872, 1.8240", \
-          "1.6701, 1.6988, 1.7327, 1.7592, 1.8020", \
+          "1.6812, 1.7107, 1.7481, 1.7864, 1.8218", \
+          "1.6711, 1.7005, 1.7330, 1.7677, 1.8228", \
           "1.6206, 1.6446, 1.6738, 1.7119, 1.7367", \
-          "1.5589, 1.5790, 1.6074, 1.6404, 1.6757", \
-          "1.5793, 1.5875, 1.6071, 1.6336, 1.6607" );
+          "1.5571, 1.5762, 1.6044, 1.6367, 1.6631", \
+          "1.5953, 1.6025, 1.6169, 1.6415, 1.6690" );
         }
         fall_power (dsm_energy) {
           values ( \
-          "2.5729, 2.6001, 2.6442, 2.6806, 2.6918", \
-          "2.5590, 2.5883, 2.6306, 2.6640, 2.6646", \
+          "2.5731, 2.6017, 2.6424, 2.6795, 2.6933", \
+          "2.5599, 2.5895, 2.6309, 2.6678, 2.6772", \
           "2.5373, 2.5631, 2.5987, 2.6335, 2.6553", \
-          "2.5005, 2.5184, 2.5467, 2.5818, 2.6151", \
-          "2.5726, 2.5705, 2.5755, 2.5931, 2.6218" );
+          "2.4998, 2.5168, 2.5446, 2.5792, 2.6134", \
+          "2.5961, 2.5910, 2.5916, 2.6055, 2.6322" );
         }
       }
     }
@@ -763,7 +765,7 @@ library (dsm_tt_025C_0v50) {
       direction          : output;
       function           : "A^B";
       max_capacitance    : 124.51;
-      max_transition     : 1613.4;
+      max_transition     : 1827.2;
       related_power_pin  : VPWR;
       related_ground_pin : VGND;
       timing () {
@@ -772,54 +774,54 @@ library (dsm_tt_025C_0v50) {
         timing_type  : combinational;
         cell_rise (dsm_delay) {
           values ( \
-          "240.57, 271.10, 350.12, 557.72, 1105.2", \
-          "255.37, 285.98, 365.06, 572.84, 1120.5", \
+          "239.92, 270.47, 349.38, 556.53, 1105.2", \
+          "254.07, 284.68, 363.75, 571.52, 1119.4", \
           "310.69, 341.33, 420.44, 628.36, 1176.9", \
-          "507.20, 537.87, 617.03, 824.78, 1373.2", \
-          "1098.7, 1136.3, 1215.7, 1421.0, 1967.8" );
+          "524.43, 555.11, 634.26, 842.13, 1390.5", \
+          "1201.4, 1242.1, 1322.8, 1527.8, 2073.9" );
         }
         rise_transition (dsm_delay) {
           values ( \
-          "53.855, 92.580, 198.24, 479.31, 1223.1", \
-          "53.852, 92.583, 198.24, 479.31, 1223.1", \
+          "53.852, 92.582, 198.24, 479.31, 1223.1", \
+          "53.854, 92.584, 198.24, 479.31, 1223.1", \
           "53.857, 92.586, 198.24, 479.32, 1223.1", \
-          "53.833, 92.601, 198.25, 479.32, 1223.1", \
-          "96.941, 118.28, 206.26, 480.43, 1223.2" );
+          "53.852, 92.606, 198.25, 479.32, 1223.1", \
+          "109.17, 127.55, 210.48, 481.31, 1223.2" );
         }
         cell_fall (dsm_delay) {
           values ( \
-          "254.61, 270.85, 295.17, 332.42, 400.35", \
-          "272.86, 289.36, 313.80, 351.40, 421.06", \
+          "253.60, 269.89, 293.81, 329.56, 400.64", \
+          "271.40, 287.91, 312.32, 349.97, 420.21", \
           "331.87, 348.39, 372.89, 410.89, 482.60", \
-          "508.10, 524.61, 549.13, 587.18, 658.92", \
-          "981.43, 1012.5, 1053.3, 1104.1, 1182.9" );
+          "521.71, 538.23, 562.75, 600.81, 672.57", \
+          "1049.2, 1083.7, 1129.0, 1183.9, 1265.5" );
         }
         fall_transition (dsm_delay) {
           values ( \
-          "56.770, 61.472, 72.406, 101.83, 186.09", \
-          "56.770, 61.485, 72.423, 101.94, 186.16", \
+          "56.769, 61.474, 72.400, 101.84, 186.10", \
+          "56.766, 61.484, 72.411, 101.98, 186.15", \
           "56.765, 61.502, 72.446, 101.96, 186.20", \
-          "56.755, 61.576, 72.577, 102.06, 186.22", \
-          "114.75, 115.45, 117.30, 133.58, 203.56" );
+          "56.794, 61.564, 72.609, 102.09, 186.22", \
+          "127.84, 128.58, 129.96, 143.70, 210.69" );
         }
       }
       internal_power () {
         related_pin : "A";
         rise_power (dsm_energy) {
           values ( \
-          "2.0944, 2.1017, 2.1138, 2.1266, 2.1376", \
-          "2.0886, 2.0984, 2.1094, 2.1207, 2.1203", \
+          "2.0947, 2.1036, 2.1129, 2.1258, 2.1394", \
+          "2.0884, 2.0986, 2.1090, 2.1220, 2.1277", \
           "2.1074, 2.1175, 2.1288, 2.1419, 2.1547", \
-          "2.1743, 2.1855, 2.1966, 2.2069, 2.2194", \
-          "1.1648, 1.1717, 1.1832, 1.1972, 1.2114" );
+          "2.1786, 2.1900, 2.2012, 2.2122, 2.2225", \
+          "1.1815, 1.1874, 1.1984, 1.2109, 1.2248" );
         }
         fall_power (dsm_energy) {
           values ( \
-          "1.2749, 1.2839, 1.3078, 1.3208, 1.3013", \
-          "1.2723, 1.2878, 1.3040, 1.3128, 1.2959", \
+          "1.2721, 1.2816, 1.2987, 1.3052, 1.3035", \
+          "1.2727, 1.2884, 1.3040, 1.3194, 1.3266", \
           "1.2589, 1.2741, 1.2955, 1.3100, 1.3146", \
-          "1.2580, 1.2720, 1.2893, 1.3050, 1.3156", \
-          "1.9479, 1.9492, 1.9561, 1.9687, 1.9837" );
+          "1.2588, 1.2727, 1.2901, 1.3055, 1.3176", \
+          "1.9647, 1.9642, 1.9691, 1.9805, 1.9954" );
         }
       }
       timing () {
@@ -828,54 +830,54 @@ library (dsm_tt_025C_0v50) {
         timing_type  : combinational;
         cell_rise (dsm_delay) {
           values ( \
-          "315.75, 346.53, 425.93, 634.00, 1181.9", \
-          "330.80, 361.63, 441.08, 649.30, 1197.4", \
+          "315.09, 345.86, 425.16, 632.77, 1181.9", \
+          "329.50, 360.31, 439.77, 647.97, 1196.3", \
           "385.73, 416.60, 496.12, 704.49, 1253.5", \
-          "581.31, 612.25, 691.79, 900.14, 1449.5", \
-          "1156.9, 1187.6, 1267.0, 1475.2, 2024.6" );
+          "598.93, 629.87, 709.41, 917.77, 1466.9", \
+          "1239.8, 1270.7, 1349.9, 1558.1, 2107.4" );
         }
         rise_transition (dsm_delay) {
           values ( \
-          "54.056, 92.751, 198.38, 479.44, 1223.2", \
-          "54.061, 92.752, 198.38, 479.44, 1223.2", \
+          "54.062, 92.751, 198.38, 479.44, 1223.2", \
+          "54.059, 92.753, 198.38, 479.44, 1223.2", \
           "54.073, 92.754, 198.38, 479.44, 1223.2", \
-          "54.064, 92.768, 198.38, 479.44, 1223.2", \
-          "55.414, 93.322, 198.50, 479.45, 1223.2" );
+          "54.057, 92.775, 198.39, 479.44, 1223.2", \
+          "55.906, 93.607, 198.55, 479.45, 1223.2" );
         }
         cell_fall (dsm_delay) {
           values ( \
-          "380.79, 396.87, 421.03, 458.81, 529.75", \
-          "396.07, 412.23, 436.42, 474.35, 545.38", \
+          "380.10, 396.19, 420.23, 457.56, 529.70", \
+          "394.76, 410.91, 435.09, 473.00, 544.30", \
           "451.09, 467.23, 491.47, 529.58, 601.53", \
-          "643.98, 660.14, 684.46, 722.58, 794.82", \
-          "1287.6, 1305.6, 1331.9, 1371.5, 1444.4" );
+          "661.36, 677.52, 701.82, 740.00, 812.16", \
+          "1391.6, 1411.0, 1439.2, 1481.1, 1555.4" );
         }
         fall_transition (dsm_delay) {
           values ( \
-          "55.634, 60.463, 71.620, 101.57, 185.80", \
-          "55.630, 60.465, 71.629, 101.60, 185.82", \
+          "55.632, 60.466, 71.613, 101.52, 185.79", \
+          "55.633, 60.473, 71.617, 101.58, 185.82", \
           "55.627, 60.478, 71.643, 101.63, 185.77", \
-          "55.702, 60.523, 71.742, 101.75, 185.76", \
-          "64.828, 68.269, 77.382, 104.96, 186.80" );
+          "55.736, 60.557, 71.802, 101.71, 185.88", \
+          "70.612, 73.936, 83.032, 109.73, 189.59" );
         }
       }
       internal_power () {
         related_pin : "B";
         rise_power (dsm_energy) {
           values ( \
-          "2.4307, 2.4439, 2.4636, 2.4859, 2.5091", \
-          "2.4190, 2.4334, 2.4522, 2.4731, 2.4856", \
+          "2.4312, 2.4453, 2.4630, 2.4864, 2.5103", \
+          "2.4196, 2.4341, 2.4526, 2.4749, 2.4914", \
           "2.4002, 2.4151, 2.4340, 2.4560, 2.4804", \
-          "2.3707, 2.3862, 2.4051, 2.4273, 2.4507", \
-          "2.3673, 2.3799, 2.3963, 2.4160, 2.4337" );
+          "2.3690, 2.3852, 2.4043, 2.4268, 2.4477", \
+          "2.3744, 2.3850, 2.4006, 2.4209, 2.4403" );
         }
         fall_power (dsm_energy) {
           values ( \
-          "2.2833, 2.2863, 2.2989, 2.3171, 2.3278", \
-          "2.2743, 2.2786, 2.2903, 2.3076, 2.3122", \
+          "2.2839, 2.2876, 2.2982, 2.3164, 2.3297", \
+          "2.2747, 2.2792, 2.2906, 2.3090, 2.3175", \
           "2.2626, 2.2670, 2.2784, 2.2965, 2.3111", \
-          "2.2464, 2.2502, 2.2591, 2.2734, 2.2905", \
-          "2.2647, 2.2616, 2.2631, 2.2727, 2.2859" );
+          "2.2456, 2.2490, 2.2583, 2.2732, 2.2860", \
+          "2.2743, 2.2710, 2.2712, 2.2782, 2.2945" );
         }
       }
     }

@@ -184,6 +184,16 @@ test char-3.12 {a chain delay of zero fails} -body {
     char::parse $chain char::chain_figures [chain_output 3.412300e-06 0.000000e+00]
 } -returnCodes error -result "char: $chain: delay_fall is 0.000000e+00"
 
+test char-3.13 {a chain without a slew fails with the corner named} -body {
+    set output [string map {"slew_rise = 1.331200e-07\n" ""} [chain_output 3.412300e-06 1.153200e-07]]
+    char::parse "reference chain at ss_025C_0v50" char::chain_figures $output
+} -returnCodes error -result {char: reference chain at ss_025C_0v50: ngspice printed no slew_rise}
+
+test char-3.14 {a garbled chain slew fails with the corner named} -body {
+    set output [string map {"slew_fall = 1.319400e-07" "slew_fall = nan"} [chain_output 3.412300e-06 1.153200e-07]]
+    char::parse "reference chain at ss_025C_0v50" char::chain_figures $output
+} -returnCodes error -result {char: reference chain at ss_025C_0v50: garbled line 'slew_fall = nan'}
+
 # -----------------------------------------------------------------------------
 # ngspice runs
 # -----------------------------------------------------------------------------
@@ -408,26 +418,75 @@ test char-6.14 {a named sink pin takes that pin alone} -body {
     char::sink_capacitance {dsm_xnor2_2,A 3.0 dsm_xnor2_2,B 2.0} dsm_xnor2_2 B
 } -result 2.0
 
-# Finding D1 of the design review: the first top, 8 reference slews, covers a
-# cell at the limit of the drive rule, so make lib needs one round of arcs.
+# Finding D1 of the design review: the first top covers a cell that meets the
+# drive rule, so make lib needs one round of arcs.
 test char-6.15 {the committed Liberty needed no raise of its first slew top} -body {
     set misses {}
     foreach corner {tt_025C_0v50 ss_025C_0v50} {
         set channel [open [file join $root lib dsm_$corner.lib]]
         set text [read $channel]
         close $channel
-        if {![regexp {gives a slew of[\s*]+([0-9.]+) ns} $text -> reference]
+        if {![regexp {top at first[\s*]+([0-9.]+) x ([0-9.]+) x ([0-9.]+) ns = ([0-9.]+) ns} $text \
+                    -> limit margin inverter first]
                 || ![regexp {index_1 \("([^"]*)"\);} $text -> slews]} {
-            error "lib/dsm_$corner.lib has no reference slew or slew index"
+            error "lib/dsm_$corner.lib has no first slew top or slew index"
         }
         set top [lindex [split $slews ,] end]
-        set first [expr {$char::slew_start * $reference}]
-        if {abs($top / $first - 1) > 1e-3} {
+        if {abs($limit * $margin * $inverter / $first - 1) > 1e-3 || abs($top / $first - 1) > 1e-3} {
             lappend misses [format "%s top %.5g ns, first top %.5g ns" $corner $top $first]
         }
     }
     set misses
 } -result {}
+
+test char-6.16 {the first top is the limit, the margin and the slower edge, rise slower} -body {
+    char::number [expr {1e9 * [char::first_top top {rise 1220.0e-9 fall 151.45e-9} 1.25]}]
+} -result 1830.0
+
+test char-6.17 {the first top is the limit, the margin and the slower edge, fall slower} -body {
+    char::number [expr {1e9 * [char::first_top top {rise 151.45e-9 fall 1220.0e-9} 1.25]}]
+} -result 1830.0
+
+test char-6.18 {a missing edge of the top-load run fails with the corner named} -body {
+    char::first_top "reference top load at ss_025C_0v50" {rise 4028.6e-9} 1.25
+} -returnCodes error -result {char: reference top load at ss_025C_0v50: no fall slew}
+
+test char-6.19 {a slew of the top-load run that is no positive number fails} -body {
+    lmap slews {{rise nan fall 1e-7} {rise 0 fall 1e-7} {rise 1e-6 fall slow}} {
+        catch {char::first_top "reference top load at tt_025C_0v50" $slews 1.25} message
+        set message
+    }
+} -result {{char: reference top load at tt_025C_0v50: rise slew 'nan' is no positive number}\
+    {char: reference top load at tt_025C_0v50: rise slew '0' is no positive number}\
+    {char: reference top load at tt_025C_0v50: fall slew 'slow' is no positive number}}
+
+# Stands in for the arc stage: the slowest output slew at the top load of each
+# round, in ns, for every corner it runs
+proc slow_arcs {worsts round corners slews} {
+    set tables [dict create]
+    foreach corner $corners {
+        dict set tables dsm_inv_2,[dict get $corner name] {A Y} \
+            [list {rise 4 4} [list slew [lindex $worsts $round]]]
+    }
+    lappend ::arc_rounds $round
+    return $tables
+}
+
+set first_slews [char::slew_index 132.53e-9 1830.0e-9]
+
+test char-6.20 {an output slew just above the first top forces a second round} -body {
+    set ::arc_rounds {}
+    lassign [char::arc_rounds {{name tt_025C_0v50}} {tt_025C_0v50 {slew 132.53e-9}} \
+        [dict create tt_025C_0v50 $first_slews] [list slow_arcs {1830.4 1835.0}]] tables slews rounds
+    list $rounds $::arc_rounds [char::number [expr {1e9 * [lindex [dict get $slews tt_025C_0v50] end]}]]
+} -match glob -output * -result {2 {0 1} 2288.0}
+
+test char-6.21 {an output slew just inside the first top runs one round} -body {
+    set ::arc_rounds {}
+    lassign [char::arc_rounds {{name tt_025C_0v50}} {tt_025C_0v50 {slew 132.53e-9}} \
+        [dict create tt_025C_0v50 $first_slews] [list slow_arcs {1829.9}]] tables slews rounds
+    list $rounds $::arc_rounds [char::number [expr {1e9 * [lindex [dict get $slews tt_025C_0v50] end]}]]
+} -match glob -output * -result {1 0 1830.0}
 
 test char-6.8 {numbers keep five significant digits} -body {
     lmap value {72.43 0.0898 1003.94 -0.0898 -72.43} {char::number $value}

@@ -47,6 +47,10 @@ proc pass_sweeps {widths swing_pct args} {
     return $sweeps
 }
 
+proc chosen_index {name sweeps rows} {
+    return [sizing::choose $name $sweeps $rows]
+}
+
 # The width that choose picks
 proc chosen {name sweeps} {
     set corner [lindex [sizing::spec $name rule_corners] 0]
@@ -616,6 +620,234 @@ test sizing-9.2 {the stand-in ran in its own folder under build/tests with one t
     list [lsort [glob -tails -directory $folder *]] $init \
          [file exists [file join $root build sizing probe_stuck]]
 } -result {{sizing_stuck.out sizing_stuck.sp} {set num_threads=1} 0}
+
+# -----------------------------------------------------------------------------
+# Drive scan
+# -----------------------------------------------------------------------------
+
+# Cell to corner to {width figures} points of tests/cases/sizing_drive_points.txt
+proc read_drive_points {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set points [dict create]
+    foreach line [split $text \n] {
+        if {[string trim $line] eq "" || [string index $line 0] eq "#"} { continue }
+        if {[llength $line] != 5} {
+            error "garbled drive point '$line'"
+        }
+        lassign $line cell corner width rise fall
+        foreach value [list $width $rise $fall] {
+            if {![string is double -strict $value]} {
+                error "garbled drive point '$line'"
+            }
+        }
+        set point [list $width [dict create rise_ratio $rise fall_ratio $fall]]
+        if {[dict exists $points $cell $corner]} {
+            dict set points $cell $corner [concat [dict get $points $cell $corner] [list $point]]
+        } else {
+            dict set points $cell $corner [list $point]
+        }
+    }
+    return $points
+}
+
+set drive_points [read_drive_points [file join $root tests cases sizing_drive_points.txt]]
+
+# Stands in for the drive runs: each scan reads the table from its start and
+# stops at the first width within the bound, as the deck does.
+proc table_scans {table starts} {
+    set scans [dict create]
+    dict for {name corners} $starts {
+        dict for {corner start} $corners {
+            set points {}
+            foreach point [lrange [dict get $table $name $corner] $start end] {
+                lappend points $point
+                if {[sizing::holds [sizing::drive $name rule] [lindex $point 1]]} { break }
+            }
+            dict set scans $name $corner $points
+        }
+        lappend ::scan_rounds [dict keys $corners]
+    }
+    return $scans
+}
+
+# Level sweeps of full swing over the widths of the table, with its drive
+# figures at the drive corners for the full sweep
+proc table_sweeps {table name {drive 0}} {
+    set widths [lmap point [dict get $table $name tt] {lindex $point 0}]
+    set sweeps [pass_sweeps $widths 100.0]
+    if {$drive} {
+        foreach corner [sizing::drive $name corners] {
+            dict set sweeps $corner [lmap level [dict get $sweeps $corner] point [dict get $table $name $corner] {
+                list [lindex $level 0] [dict merge [lindex $level 1] [lindex $point 1]]
+            }]
+        }
+    }
+    return $sweeps
+}
+
+# The widths that the full sweep and the scan choose, and the rounds of scans
+proc both_choices {table name} {
+    set ::scan_rounds {}
+    set widths [lmap point [dict get $table $name tt] {lindex $point 0}]
+    set full   [chosen $name [table_sweeps $table $name 1]]
+    set sweeps [table_sweeps $table $name]
+    set starts [dict create $name [dict create tt 0 ss 0]]
+    set first  [table_scans $table $starts]
+    set evaluated [sizing::drive_search [list $name] $widths [dict create $name $sweeps] $first \
+        [list table_scans $table]]
+    set rows [sizing::evaluated_rows [dict get $evaluated $name]]
+    set index [sizing::choose $name $sweeps $rows]
+    return [list $full [lindex $widths $index] $::scan_rounds]
+}
+
+test sizing-13.1 {the committed drive points read back, 31 widths at each corner of both cells} -body {
+    lmap cell {dsm_xnor2_2 dsm_buf_4} {
+        lmap corner {tt ss} {llength [dict get $drive_points $cell $corner]}
+    }
+} -result {{31 31} {31 31}}
+
+test sizing-13.2 {a garbled drive point fails} -setup {
+    set path [file join $runs garbled_points.txt]
+    file mkdir $runs
+    set channel [open $path w]
+    puts $channel "dsm_xnor2_2    tt      0.420   8.387641e-01  fast"
+    close $channel
+} -body {
+    read_drive_points $path
+} -returnCodes error -result {garbled drive point 'dsm_xnor2_2    tt      0.420   8.387641e-01  fast'}
+
+test sizing-13.3 {XNOR, the scan and the full sweep choose 1.320, ss scanning on in a second round} -body {
+    both_choices $drive_points dsm_xnor2_2
+} -result {1.320 1.320 {{tt ss} ss}}
+
+# The buffer's fall ratio rises again between 1.14 and 1.38 um at tt, so a
+# search that assumed it falls with width could pass over a width within bound.
+test sizing-13.4 {buffer, the scan and the full sweep choose 0.840 though the ratio does not fall with width} -body {
+    both_choices $drive_points dsm_buf_4
+} -result {0.840 0.840 {{tt ss} ss}}
+
+test sizing-13.5 {a ratio that meets, misses and meets again gives the first width, as the full sweep} -body {
+    set table [dict create probe [dict create]]
+    foreach corner {tt ss} {
+        dict set table probe $corner [lmap width {0.420 0.480 0.540 0.600} fall {1.30 1.19 1.21 1.10} {
+            list $width [dict create rise_ratio 0.8 fall_ratio $fall]
+        }]
+    }
+    sizing::cell probe [dict get $sizing::cells dsm_xnor2_2]
+    both_choices $table probe
+} -cleanup {
+    dict unset ::sizing::cells probe
+} -result {0.480 0.480 {{tt ss}}}
+
+test sizing-13.6 {a corner that misses at the stop of the other scans on, in either order} -body {
+    set table [dict create probe [dict create]]
+    dict set table probe tt [lmap width {0.420 0.480 0.540} fall {1.30 1.19 1.10} {
+        list $width [dict create rise_ratio 0.8 fall_ratio $fall]
+    }]
+    dict set table probe ss [lmap width {0.420 0.480 0.540} fall {1.19 1.21 1.15} {
+        list $width [dict create rise_ratio 0.8 fall_ratio $fall]
+    }]
+    sizing::cell probe [dict get $sizing::cells dsm_xnor2_2]
+    set forward [both_choices $table probe]
+    set swapped [dict create probe [dict create tt [dict get $table probe ss] ss [dict get $table probe tt]]]
+    list $forward [both_choices $swapped probe]
+} -cleanup {
+    dict unset ::sizing::cells probe
+} -result {{0.540 0.540 {{tt ss} ss tt}} {0.540 0.540 {{tt ss} tt ss}}}
+
+test sizing-13.7 {a width that misses the levels rule moves every scan on} -body {
+    set table [dict create probe [dict create]]
+    foreach corner {tt ss} {
+        dict set table probe $corner [lmap width {0.420 0.480 0.540} fall {1.30 1.19 1.10} {
+            list $width [dict create rise_ratio 0.8 fall_ratio $fall]
+        }]
+    }
+    sizing::cell probe [dict get $sizing::cells dsm_xnor2_2]
+    set widths {0.420 0.480 0.540}
+    set sweeps [pass_sweeps $widths 100.0 sf 0.480 89.99]
+    set starts [dict create probe [dict create tt 0 ss 0]]
+    set ::scan_rounds {}
+    set evaluated [sizing::drive_search probe $widths [dict create probe $sweeps] \
+        [table_scans $table $starts] [list table_scans $table]]
+    list [lindex $widths [sizing::choose probe $sweeps [sizing::evaluated_rows [dict get $evaluated probe]]]] \
+        $::scan_rounds
+} -cleanup {
+    dict unset ::sizing::cells probe
+} -result {0.540 {{tt ss} {tt ss}}}
+
+test sizing-13.8 {a scan that reaches the greatest width without meeting fails, naming the corner} -body {
+    set table [dict create probe [dict create]]
+    foreach corner {tt ss} last {1.1999 1.2001} {
+        dict set table probe $corner [lmap width {0.420 0.480} fall [list 1.30 $last] {
+            list $width [dict create rise_ratio 0.8 fall_ratio $fall]
+        }]
+    }
+    sizing::cell probe [dict get $sizing::cells dsm_xnor2_2]
+    set starts [dict create probe [dict create tt 0 ss 0]]
+    sizing::drive_search probe {0.420 0.480} [dict create probe [pass_sweeps {0.420 0.480} 100.0]] \
+        [table_scans $table $starts] [list table_scans $table]
+} -cleanup {
+    dict unset ::sizing::cells probe
+} -returnCodes error -result {sizing: probe: no Wn from 0.420 to 0.480 um keeps the rise and fall drive ratios at 1.2 or less at ss}
+
+# ngspice output of a drive scan
+proc drive_output {args} {
+    set lines [list "Circuit: dsm_xnor2_2 drive bench"]
+    foreach {width rise fall} $args {
+        lappend lines "width = $width" "rise_ratio = $rise" "fall_ratio = $fall"
+    }
+    return "[join $lines \n]\n"
+}
+
+proc scan_check {start output} {
+    set widths {0.420 0.480 0.540}
+    set points [sizing::parse_sweep $output {rise_ratio fall_ratio} $widths 1]
+    sizing::scan_met $widths $start [sizing::drive dsm_xnor2_2 rule] $points
+}
+
+test sizing-13.9 {a scan that stops at 1.2 or less meets, one at 1.2001 that stops fails} -body {
+    list [scan_check 0 [drive_output 0.42 0.8 1.3 0.48 0.8 1.2]] \
+        [catch {scan_check 0 [drive_output 0.42 0.8 1.3 0.48 0.8 1.2001]} message] $message
+} -result {1 1 {sizing: the drive run stopped at 0.480 um, which is past the bound}}
+
+test sizing-13.10 {a scan that runs on past a width within the bound fails} -body {
+    scan_check 0 [drive_output 0.42 0.8 1.1999 0.48 0.8 1.1]
+} -returnCodes error -result {sizing: the drive run went on past 0.420 um, which is within the bound}
+
+test sizing-13.11 {a scan that skips a width fails} -body {
+    scan_check 0 [drive_output 0.42 0.8 1.3 0.54 0.8 1.1]
+} -returnCodes error -result {sizing: the drive run ran 0.540 um where the scan needs 0.480 um}
+
+test sizing-13.12 {a scan from a later start reads from that width} -body {
+    list [scan_check 1 [drive_output 0.48 0.8 1.1]] \
+        [catch {scan_check 1 [drive_output 0.42 0.8 1.1]} message] $message
+} -result {1 1 {sizing: the drive run ran 0.420 um where the scan needs 0.480 um}}
+
+test sizing-13.13 {a scan that misses up to the greatest width is read as not met} -body {
+    scan_check 1 [drive_output 0.48 0.8 1.3 0.54 1.25 1.1]
+} -result 0
+
+test sizing-13.14 {a scan that printed nothing, or a width of no sweep, fails} -body {
+    list [catch {sizing::scan_met {0.420} 0 [sizing::drive dsm_xnor2_2 rule] {}} message] $message \
+        [catch {scan_check 0 [drive_output 0.45 0.8 1.1]} message] $message
+} -result {1 {sizing: the drive run printed no width} 1 {sizing: width 0.45 ran, which is none of the widths given}}
+
+test sizing-13.15 {a garbled drive ratio fails} -body {
+    scan_check 0 [drive_output 0.42 0.8 slow]
+} -returnCodes error -result {sizing: garbled line 'fall_ratio = slow'}
+
+test sizing-13.16 {a drive corner without its scan fails} -body {
+    sizing::drive_search dsm_and2_2 {0.420} [dict create dsm_and2_2 [pass_sweeps {0.420} 100.0]] \
+        [dict create dsm_and2_2 [dict create tt [list [list 0.420 {rise_ratio 0.5 fall_ratio 0.5}]]]] {}
+} -returnCodes error -result {sizing: dsm_and2_2 has no drive scan at ss}
+
+test sizing-13.17 {a width the scan did not run does not meet the drive rule} -body {
+    set sweeps [pass_sweeps {0.420 0.480} 100.0]
+    set rows [dict create tt {0.480 {rise_ratio 0.5 fall_ratio 0.5}} ss {0.480 {rise_ratio 0.5 fall_ratio 0.5}}]
+    chosen_index dsm_and2_2 $sweeps $rows
+} -result 1
 
 # -----------------------------------------------------------------------------
 # Tables
