@@ -171,16 +171,17 @@ The review's findings are listed below.
        slowest output slew of a cell at the limit of the drive rule, so every
        arc runs twice.
      - medium
-     - The first top is 8 reference slews, and a raise is expected only for a
-       cell that misses the drive rule.
-     - ``make lib`` prints each corner's round with its largest input slew and
-       the slowest output slew there, and the number of rounds it ran. The run
-       of step 5 ran two rounds: the drive rule holds for every cell, but the
-       heaviest net grew to 124.51 fF with the XNOR's larger input and the
-       routed wire, where dsm_inv_2 itself reaches the first top (dsm Library
-       Datasheet, section 4.2). ``tests/char.test`` case ``char-6.15``, which
-       holds the committed Liberty to one round, fails and stands in
-       ``tests/misses``.
+     - The first top is derived from dsm_inv_2 at the top load: its slower
+       output slew there, times the drive limit 1.25, times a margin of 1.2
+       for the input slew (dsm Library Datasheet, section 4.2). A raise is
+       expected only for a cell that misses the drive rule.
+     - ``make lib`` prints the first top with its factors, each corner's
+       round with its largest input slew and the slowest output slew there,
+       and the number of rounds it ran. The CI run of commit 451368d ran one
+       round at both corners (dsm Library Datasheet, section 9).
+       ``tests/char.test`` case ``char-6.15`` holds the committed Liberty to
+       its first top, and ``char-6.20`` and ``char-6.21`` run a second round
+       for a slowest output slew just above the top and none just inside it.
    * - D2
      - An output inverter on ``dsm_and2_2`` would hold Y within 15 mV of VGND
        with p3 and p4 removed, so ``and2_swing`` passes and the fault is missed.

@@ -293,32 +293,38 @@ check ``arcs`` confirms.
 
 The library and its first block must be rebuilt and checked within 60 minutes on a
 machine of 2 cores. The run below is ``taskset -c 0,1 bash .ci/run`` on a clean
-clone of commit ed61a7c with an empty HOME, on 21 December 2026, with ``nproc``
-giving 2. Each figure is the wall time that the stage printed.
+clone of commit 451368d with an empty HOME, on 21 December 2026, with ``nproc``
+giving 2. Other jobs ran on the machine's remaining six cores during the run, so the
+figures are upper bounds for a quiet machine. Each figure is the wall time that the
+stage printed, and the previous column is the same run on commit ed61a7c.
 
-==================================  ==========  =====================
-Stage                               Wall (s)    Plan, release (min)
-==================================  ==========  =====================
-Packages and tools                  12
-``make all``                        724
-of which characterisation (lib)     624         18
-of which the routed block           80          3
-``make test``, tcltest suites       85          3
-``make corners``                    132         3
-``make sizing``                     466         5
-``make booth``                      21
-``make signoff``                    69          6
-Whole run                           1509        53
-==================================  ==========  =====================
+==================================  ==========  ==========  =====================
+Stage                               Wall (s)    ed61a7c     Plan, release (min)
+==================================  ==========  ==========  =====================
+Packages and tools                  8           12
+``make all``                        480         724
+of which characterisation (lib)     391         624         18
+of which the routed block           71          80          3
+``make test``, tcltest suites       91          85          3
+``make corners``                    148         132         3
+``make sizing``                     366         466         5
+``make booth``                      20          21
+``make signoff``                    68          69          6
+Whole run                           1181        1509        53
+==================================  ==========  ==========  =====================
 
-The characteriser made 46 ngspice runs: a reference chain and six pin decks at
-each corner, and two rounds of eight arc decks at each corner, because the first
-slew top was short at both corners (section 4.2). The sizing driver made 33 runs, a levels run of each
-logic cell at five corners and a drive run of the four sized cells at tt and ss.
-The drive runs are transients of every sensitising state at two loads over 31
-widths, and they take most of the stage, which is past its plan of 5 minutes. The
-routed block's stage includes its 65,536 operand pairs in Icarus on the routed
-netlist, and ``make booth`` runs them on the gate-level netlist.
+The characteriser made 32 ngspice runs: a reference chain, six pin decks and a
+top-load run of dsm_inv_2 at each corner, and one round of eight arc decks at each
+corner (section 4.2). The sizing driver made 35 runs: a levels run of each logic
+cell at five corners, a first drive scan of the four sized cells at tt and ss, and a
+second scan at ss for dsm_xnor2_2 and dsm_buf_4, each of one width. The drive scans
+stop at the first width within the bound, so they ran 69 transients of the drive
+benches where the sweeps of ed61a7c ran 248. The levels runs now take about half of
+the stage. Each of the 35 runs first reads the models, which took 14 s for a deck of
+one device run alone on this machine, so the stage is still past its plan of 5
+minutes. The routed block's stage
+includes its 65,536 operand pairs in Icarus on the routed netlist, and ``make booth``
+runs them on the gate-level netlist.
 
 10. Drive
 ---------
@@ -364,7 +370,7 @@ widths alone, with no output inverter, because their outputs are the pass nodes
 that the swing rows and the AND's planted fault read (finding D2). The sizing
 driver sizes every logic cell to a bound of 1.2 (0.6 for the buffer), four percent
 inside the rule, with a drive bench beside each levels bench, and each cell's
-sizing table shows the sweep. A cell that misses the rule stands in
+sizing table shows the sweep and the drive scans. A cell that misses the rule stands in
 ``signoff/pending`` as ``plan:drive:CELL`` with its worst ratio, and
 ``tests/drive.test`` (drive-6.7) holds the pending list to the committed table.
 
