@@ -119,7 +119,8 @@ test: extract $(ROUTED)
 
 # signoff signs off tt and ss; the own runs below add ff, sf and fs
 corners: extract
-	@start=$$(date +%s); tclsh bench/corners.tcl tie_dc xnor2_levels and2_levels buf4_levels xor2_levels; \
+	@start=$$(date +%s); tclsh bench/corners.tcl tie_dc xnor2_levels and2_levels buf4_levels xor2_levels \
+	    fa2_levels; \
 	    status=$$?; $(STAMP); exit $$status
 
 # The sizing driver writes every table afresh; a table that moves must be

@@ -15,6 +15,7 @@ namespace eval char {
         dsm_fill_1  {inputs {}    outputs {}}
         dsm_buf_4   {inputs {A}   outputs {Y "A"}}
         dsm_xor2_2  {inputs {A B} outputs {Y "A^B"}}
+        dsm_fa_2    {inputs {A B CI} outputs {S "A^B^CI" CO "(A&B)|(A&CI)|(B&CI)"}}
     }
 
     # The heaviest net of the MAC, from the architecture, section 7, and finding

@@ -15,6 +15,7 @@ namespace eval char {
         dsm_fill_1  "filler, no logic"
         dsm_buf_4   "drive-4 buffer"
         dsm_xor2_2  "XNOR core and output inverter XOR"
+        dsm_fa_2    "pass-transistor full adder"
     }
 }
 

@@ -342,6 +342,23 @@ test char-5.9 {an XNOR arc is non-unate and runs every side state} -setup {
     set char::cells $saved
 } -result {{{A Y} {B Y}} non_unate {!B rise fall} {!B fall rise} {B rise rise} {B fall fall}}
 
+test char-5.11 {the adder's sum arc from CI is non-unate over all four side states} -body {
+    set found [char::arc_cases dsm_fa_2 CI S]
+    list [char::timing_sense $found] {*}[case_text $found]
+} -result {non_unate {!A&!B rise rise} {!A&!B fall fall} {!A&B rise fall} {!A&B fall rise}\
+    {A&!B rise fall} {A&!B fall rise} {A&B rise rise} {A&B fall fall}}
+
+test char-5.12 {the adder's carry arc from A is positive unate where B and CI differ} -body {
+    set found [char::arc_cases dsm_fa_2 A CO]
+    list [char::timing_sense $found] {*}[case_text $found]
+} -result {positive_unate {!B&CI rise rise} {!B&CI fall fall} {B&!CI rise rise} {B&!CI fall fall}}
+
+test char-5.13 {the adder has six arcs, and its pins run every state of the other two} -body {
+    list [char::arcs_of dsm_fa_2] [llength [char::states {B CI}]] \
+        [char::evaluate [char::cell_function dsm_fa_2 CO] {A 1 B 0 CI 1}] \
+        [char::evaluate [char::cell_function dsm_fa_2 S] {A 1 B 0 CI 1}]
+} -result {{{A S} {B S} {CI S} {A CO} {B CO} {CI CO}} 4 1 0}
+
 # -----------------------------------------------------------------------------
 # Index
 # -----------------------------------------------------------------------------

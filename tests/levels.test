@@ -20,6 +20,14 @@ set xor_full  {level_11 0.0 level_10 0.5 level_00 0.0 level_01 0.5}
 # Full levels at 0.5 V, by vector A
 set buf_full  {level_1 0.5 level_0 0.0}
 
+# Full levels of the adder at 0.5 V, by vector A, B then CI
+set fa_full {}
+foreach vector {000 001 010 011 100 101 110 111} {
+    lassign [split $vector ""] a b c
+    dict set fa_full s_$vector  [expr {($a ^ $b ^ $c) ? 0.5 : 0.0}]
+    dict set fa_full co_$vector [expr {($a + $b + $c) >= 2 ? 0.5 : 0.0}]
+}
+
 # The bench's own body under a header of ours: the supply, the levels of the
 # stand-in cell and the two stand-in netlists, with no models.
 proc deck {bench levels {vdd 0.5} {body {}}} {
@@ -391,6 +399,78 @@ test levels-9.8 {an XNOR in place of the XOR gives no swing} -body {
 test levels-9.9 {an XOR run without the stand-in of dsm_xor2_2 fails} -body {
     run_without_cell xor2_no_cell xor2_levels $xor_full
 } -returnCodes error -match glob -result {*xor2_no_cell*ngspice failed*}
+
+# -----------------------------------------------------------------------------
+# Adder vectors
+# -----------------------------------------------------------------------------
+
+# Adder under test, its driven inputs, and its loads on S and CO
+proc adder_topology {} {
+    set driven {}
+    set loads  [dict create s 0 co 0]
+    set rails  1
+    set cell   ""
+    foreach nodes [instances fa2_levels] {
+        if {[lrange $nodes end-4 end-1] ne {vpwr 0 vpwr 0}} { set rails 0 }
+        if {[lindex $nodes end] eq "dsm_inv_2"} {
+            lassign $nodes in out
+            if {[dict exists $loads $in]} { dict incr loads $in } else { lappend driven $out }
+        } else {
+            set cell [list [lindex $nodes end] [lrange $nodes 0 end-5]]
+        }
+    }
+    return [list {*}$cell [lsort $driven] $loads $rails]
+}
+
+test levels-11.1 {the adder bench drives A, B and CI from dsm_inv_2 and loads S and CO with four each} -body {
+    adder_topology
+} -result {dsm_fa_2 {a b ci co s} {a b ci} {s 4 co 4} 1}
+
+# The bench applies A = B = CI = 1 first and A = 0, B = CI = 1 last.
+test levels-11.2 {adder, a weak S high at the first vector is reported} -body {
+    swing fa2_first fa2_levels [dict merge $fa_full {s_111 0.46}]
+} -result 92.00
+
+test levels-11.3 {adder, a weak CO high at the last vector is reported} -body {
+    swing fa2_last fa2_levels [dict merge $fa_full {co_011 0.46}]
+} -result 92.00
+
+test levels-11.4 {adder, a weak low at each middle vector of S and CO is reported} -body {
+    lmap level {s_110 s_101 s_000 co_100 co_001 co_010} {
+        swing fa2_middle_$level fa2_levels [dict merge $fa_full [list $level 0.04]]
+    }
+} -result {92.00 92.00 92.00 92.00 92.00 92.00}
+
+test levels-11.5 {adder, the least swing wins with the weaker output first} -body {
+    swing fa2_weaker_s fa2_levels [dict merge $fa_full {s_010 0.455 co_110 0.46}]
+} -result 91.00
+
+test levels-11.6 {adder, the least swing wins with the weaker output last} -body {
+    swing fa2_weaker_co fa2_levels [dict merge $fa_full {s_010 0.46 co_110 0.455}]
+} -result 91.00
+
+test levels-11.7 {adder, full levels give 100 %} -body {
+    swing fa2_full fa2_levels $fa_full
+} -result 100.00
+
+test levels-11.8 {an adder with S and CO swapped gives no swing} -body {
+    set swapped {}
+    dict for {name level} $fa_full {
+        regexp {^(s|co)_(\d+)$} $name -> output vector
+        dict set swapped [expr {$output eq "s" ? "co" : "s"}]_$vector $level
+    }
+    swing fa2_swapped fa2_levels $swapped
+} -result 0.00
+
+test levels-11.9 {an adder run without the stand-in of dsm_fa_2 fails} -body {
+    run_without_cell fa2_no_cell fa2_levels $fa_full
+} -returnCodes error -match glob -result {*fa2_no_cell*ngspice failed*}
+
+# fa2_045 is tied to 0.45 V, so the corner runner holds the bench to full levels.
+test levels-11.10 {adder, a CO low 1 mV over the limit misses full levels, 1 mV under meets} -body {
+    list [full_verdict fa2_low_over  fa2_levels [dict merge $fa_full {co_001 0.051}]] \
+         [full_verdict fa2_low_under fa2_levels [dict merge $fa_full {co_001 0.049}]]
+} -result {{89.80 miss} {90.20 met}}
 
 # -----------------------------------------------------------------------------
 # Full levels
