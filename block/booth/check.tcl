@@ -11,7 +11,9 @@ namespace eval check {
     variable liberty  lib/dsm_tt_025C_0v50.lib
     variable directed tests/cases/booth_directed.txt
     variable folder   build/booth
-    variable outputs  {Y HI LO}
+
+    # Output pins of the dsm cells, dsm_fa_2's among them for the multiplier
+    variable outputs  {Y HI LO S CO}
 }
 
 proc check::read_file {path} {
@@ -90,10 +92,10 @@ proc check::instances {text} {
     return $found
 }
 
-# Greatest sum of cell delays from an input port to any net, where a tie
+# Greatest sum of cell delays from an input port to each net, where a tie
 # output starts at nothing. Every cell output must be driven once, and a loop
 # fails.
-proc check::longest_path {instances delays} {
+proc check::arrivals {instances delays} {
     variable outputs
     set arrival [dict create]
     set pending $instances
@@ -127,7 +129,12 @@ proc check::longest_path {instances delays} {
         }
         set pending $next
     }
-    return [tcl::mathfunc::max {*}[dict values $arrival]]
+    return $arrival
+}
+
+# Greatest sum of cell delays from an input port to any net
+proc check::longest_path {instances delays} {
+    return [tcl::mathfunc::max {*}[dict values [arrivals $instances $delays]]]
 }
 
 # Input capacitance of each cell pin, keyed cell,pin

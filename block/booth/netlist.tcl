@@ -20,11 +20,12 @@ proc netlist::cell {kind name args} {
 # The encoder of one group, from the rows of the architecture, section 9.1:
 # A = MR[i+1], !B = XNOR(MR[i], MR[i-1]), C = (MR[i+1] ^ MR[i]) & !B. A
 # dsm_buf_4 drives each of the lines A, B and C, which fan out to the nine
-# bits of the group (section 9.4).
-proc netlist::encoder {group} {
+# bits of the group (section 9.4). MR[-1] is a tie's LO output, the net low
+# unless another is given.
+proc netlist::encoder {group {low low}} {
     set i     [expr {2 * $group}]
     set g     g$group
-    set lower [expr {$i == 0 ? "low" : "MR\[[expr {$i - 1}]\]"}]
+    set lower [expr {$i == 0 ? $low : "MR\[[expr {$i - 1}]\]"}]
     return [list \
         "    // group $group, MR\[[expr {$i + 1}]:[expr {$i - 1}]\]" \
         [cell dsm_buf_4   ${g}_sign     A "MR\[[expr {$i + 1}]\]" Y "A\[$group\]"] \
@@ -40,9 +41,14 @@ proc netlist::encoder {group} {
 # Bits 7 and 8 share the AND of B and MD[7]. Bit 0 has no C term, so one XOR
 # forms it. The select and sign lines, which fan out to eight bits, enter on
 # pin B, the smaller input of each cell, and the MD lines, which come from
-# outside, on pin A.
-proc netlist::selection {group} {
+# outside, on pin A. With the top complemented, as the multiplier's sign
+# extension needs, a dsm_xor2_2 in place of the last XNOR gives the net
+# gG_top_n = !PPg[8] at no cost in cells.
+proc netlist::selection {group {top plain}} {
     variable width
+    if {$top ni {plain complemented}} {
+        error "netlist: the top bit is plain or complemented, not '$top'"
+    }
     set g $group
     set lines {}
     for {set k 0} {$k < $width} {incr k} {
@@ -56,10 +62,15 @@ proc netlist::selection {group} {
             continue
         }
         set lower [expr {$k - 1}]
+        set last  dsm_xnor2_2
+        if {$k == $width - 1 && $top eq "complemented"} {
+            set last dsm_xor2_2
+            set bit  g${g}_top_n
+        }
         lappend lines \
             [cell dsm_and2_2  g${g}_cy_md$k A "MD\[$lower\]" B g${g}_c Y g${g}_double$k] \
             [cell dsm_xnor2_2 g${g}_mix$k   A $single B g${g}_double$k Y g${g}_pair$k] \
-            [cell dsm_xnor2_2 g${g}_bit$k   A g${g}_pair$k B "A\[$g\]" Y $bit]
+            [cell $last       g${g}_bit$k   A g${g}_pair$k B "A\[$g\]" Y $bit]
     }
     return $lines
 }
