@@ -18,7 +18,7 @@ EXTRACTED := $(CELLS:%=$(BUILD)/extracted/%.spice)
 LIBERTY   := $(CORNERS:%=$(BUILD)/lib/dsm_%.lib)
 VERILOG   := $(CELLS:%=$(BUILD)/verilog/%.v)
 
-.PHONY: all cells extract lib views block picture check test corners sizing booth signoff clean
+.PHONY: all cells extract lib views block picture check test corners sizing booth mult signoff clean
 
 all: cells extract lib views block
 
@@ -135,6 +135,12 @@ booth:
 	    && diff -q $(BUILD)/booth/booth.v block/booth/booth.v \
 	    && tclsh block/booth/check.tcl; status=$$?; $(STAMP); exit $$status
 
+# The multiplier in the same way, on the dsm_fa_2 model and Liberty
+mult:
+	@start=$$(date +%s); tclsh block/mult/netlist.tcl $(BUILD)/mult/mult.v \
+	    && diff -q $(BUILD)/mult/mult.v block/mult/mult.v \
+	    && tclsh block/mult/check.tcl; status=$$?; $(STAMP); exit $$status
+
 signoff: cells $(ROUTED)
 	@start=$$(date +%s); signoff run signoff/dsm.toml; status=$$?; $(STAMP); exit $$status
 
@@ -145,6 +151,7 @@ check: extract
 	$(MAKE) --no-print-directory corners || status=1; \
 	$(MAKE) --no-print-directory sizing  || status=1; \
 	$(MAKE) --no-print-directory booth   || status=1; \
+	$(MAKE) --no-print-directory mult    || status=1; \
 	$(MAKE) --no-print-directory signoff || status=1; \
 	exit $$status
 

@@ -65,6 +65,7 @@ is replaced by another.
 | `bench/`                 | SPICE benches, the sizing driver and the corner runner|
 | `block/flow/`            | OpenROAD and Magic steps of the block flow, its gate  |
 | `block/booth/`           | Booth selection netlist, its generator, model, bench, flow settings |
+| `block/mult/`            | Booth multiplier netlist, its generator, model, bench, flow settings |
 | `signoff/`               | `dsm.toml`, the locked `dsm.limits.toml`, `pending`   |
 | `tests/`                 | tcltest suites, `cases/`, `fixtures/`, `faults/`      |
 | `doc/`                   | library datasheet and the design review table         |
