@@ -267,22 +267,27 @@ test mult-4.3 {one input past the limit on its own fails} -body {
     mult_netlist::tie_outputs {40.0 124.52} 124.51
 } -returnCodes error -result {mult: one input of 124.52 fF is past the tie limit of 124.51 fF}
 
-test mult-4.4 {the tie limit is the lesser of its max_capacitance and the index top, in either order} -body {
-    list [mult_netlist::tie_limit [probe_liberty 124.51 {{dsm_tie_1 LO max_capacitance 100.0}}] LO] \
-         [mult_netlist::tie_limit [probe_liberty 124.51 {{dsm_tie_1 LO max_capacitance 150.0}}] LO] \
-         [mult_netlist::tie_limit [probe_liberty 124.51 {}] HI]
-} -result {100.0 124.51 124.51}
+# The index top of 124.51 fF holds 1.5 x 17.324 fF of wire, so 98.524 fF of pins.
+test mult-4.4 {the tie limit is the lesser of its max_capacitance and the index's pins, in either order} -body {
+    list [mult_netlist::tie_limit [probe_liberty 124.51 {{dsm_tie_1 LO max_capacitance 90.0}}] LO] \
+         [format %.3f [mult_netlist::tie_limit [probe_liberty 124.51 {{dsm_tie_1 LO max_capacitance 110.0}}] LO]] \
+         [format %.3f [mult_netlist::tie_limit [probe_liberty 124.51 {}] HI]]
+} -result {90.0 98.524 98.524}
+
+test mult-4.7 {an index top inside the wire allowance fails} -body {
+    mult_netlist::tie_limit [probe_liberty 25.0 {}] HI
+} -returnCodes error -result {mult: the load index top leaves no pin load past the wire allowance}
 
 # The low sinks of the probe: the MR[-1] XNOR on B (10.0), nine half adders
 # on B (10.0), the first final adder on CI (4.5) and two more on B, in that
 # order. The high sinks are five adders on A (13.6).
 test mult-4.5 {the low inputs just inside the limit take one tie} -body {
-    lassign [build_on [probe_liberty 124.5 {}]] text figures
+    lassign [build_on [probe_liberty [expr {124.501 + [mult_netlist::wire_allowance]}] {}]] text figures
     list [regexp -all {dsm_tie_1 } $text] [fanout $figures]
 } -result {1 {{HI {5 68.00} LO {13 124.50}}}}
 
 test mult-4.6 {the low inputs just past the limit take two ties} -body {
-    lassign [build_on [probe_liberty 124.49 {}]] text figures
+    lassign [build_on [probe_liberty [expr {124.49 + [mult_netlist::wire_allowance]}] {}]] text figures
     list [regexp -all {dsm_tie_1 } $text] [fanout $figures]
 } -result {2 {{HI {5 68.00} LO {12 114.50}} {LO {1 10.00}}}}
 

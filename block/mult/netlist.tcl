@@ -3,6 +3,7 @@
 # =============================================================================
 
 set here [file dirname [file normalize [info script]]]
+source [file join [file dirname [file dirname $here]] char library.tcl]
 source [file join [file dirname $here] booth netlist.tcl]
 source [file join [file dirname $here] booth check.tcl]
 source [file join $here model.tcl]
@@ -123,14 +124,22 @@ proc mult_netlist::index_top {text} {
     return $top
 }
 
-# The load one tie output may drive: its max_capacitance, but never more
-# than the heaviest net of the load index. The characteriser gives limits
-# only to timed outputs, so a tie pin without one takes the index alone.
+# The pin load one tie output may drive: its max_capacitance, but never more
+# than the pins of the heaviest net of the load index, whose top also holds
+# the characteriser's allowance for routed wire. The characteriser gives
+# limits only to timed outputs, so a tie pin without one takes the index alone.
 proc mult_netlist::tie_limit {text pin} {
     variable tie
-    set top [index_top $text]
+    set pins [expr {[index_top $text] - [wire_allowance]}]
+    if {$pins <= 0} {
+        error "mult: the load index top leaves no pin load past the wire allowance"
+    }
     set own [pin_number $text $tie $pin max_capacitance]
-    return [expr {$own eq "" ? $top : min($own, $top)}]
+    return [expr {$own eq "" ? $pins : min($own, $pins)}]
+}
+
+proc mult_netlist::wire_allowance {} {
+    return [expr {[dict get $char::heaviest_net wire_margin] * [dict get $char::heaviest_net wire_ff]}]
 }
 
 # Every kind and pin of the netlist must be in the Liberty, and every input
