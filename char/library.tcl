@@ -19,14 +19,14 @@ namespace eval char {
     }
 
     # The heaviest net of the MAC, from the architecture, section 7, and finding
-    # R10 of the design review. A sign line A feeds nine XNOR inputs and one
-    # adder input. The XNOR sinks are pin B, on which the Booth netlist puts
-    # every select and sign line. A sink cell of * is the largest input of the
-    # library, which stands in for the adder until it is drawn. The wire is
-    # that of the sign line A[1] of the routed Booth selection, 17.324 fF in
-    # OpenSTA's report_net with the OpenRCX parasitics of make block.
+    # R10 of the design review. A sign line A of the multiplier feeds pin B of
+    # seven XNORs and two XORs, which form the group's top bit complemented,
+    # and one adder input. A sink pin of * is the cell's largest input. The
+    # wire is that of the sign line A[1] of the routed Booth selection,
+    # 17.324 fF in OpenSTA's report_net with the OpenRCX parasitics of
+    # make block.
     variable heaviest_net {
-        sinks       {{dsm_xnor2_2 B 9} {* * 1}}
+        sinks       {{dsm_xnor2_2 B 7} {dsm_xor2_2 B 2} {dsm_fa_2 * 1}}
         wire_ff     17.324
         wire_margin 1.5
     }

@@ -7,7 +7,8 @@ namespace eval flow {
     variable name  $::env(BLOCK)
     variable out   [file join $root build block]
     variable tlef  [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd techlef sky130_fd_sc_hd__nom.tlef]
-    variable cells {dsm_inv_2 dsm_buf_4 dsm_xnor2_2 dsm_xor2_2 dsm_and2_2 dsm_tie_1 dsm_tap_1 dsm_fill_1}
+    variable cells {dsm_inv_2 dsm_buf_4 dsm_xnor2_2 dsm_xor2_2 dsm_and2_2 dsm_fa_2 dsm_tie_1 dsm_tap_1
+                   dsm_fill_1}
     variable libs  [list \
         tt [file join $root lib dsm_tt_025C_0v50.lib] \
         ss [file join $root lib dsm_ss_025C_0v50.lib]]

@@ -28,5 +28,14 @@ foreach corner [dict keys $flow::libs] {
     report_checks -unconstrained -corner $corner -format full -digits 3 -fields {slew cap}
     sta::redirect_file_end
 }
+# worst path from an MR bit to the product's MSB, read again by path_sum.tcl
+if {[info exists block(msb_from)]} {
+    foreach corner [dict keys $flow::libs] {
+        sta::redirect_file_begin [flow::path msb_$corner.rpt]
+        report_checks -unconstrained -corner $corner -from [get_ports $block(msb_from)] \
+            -to [get_ports $block(msb_to)] -format full -digits 3 -fields {slew cap input_pins}
+        sta::redirect_file_end
+    }
+}
 report_design_area
 report_wire_length -net * -summary

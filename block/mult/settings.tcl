@@ -10,3 +10,5 @@ set block(aspect)       1.0
 set block(core_space)   {5.44 5.44 2.76 2.76}
 set block(density)      0.55
 set block(tap_distance) 14.26
+set block(msb_from)     {MR[*]}
+set block(msb_to)       {P[15]}
