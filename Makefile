@@ -69,7 +69,7 @@ $(LIBERTY) $(VERILOG) &: $(EXTRACTED) $(LEF) $(CHAR) signoff/dsm.limits.toml
 # Routed block
 # -----------------------------------------------------------------------------
 
-BLOCK      := booth
+BLOCK      := mult
 OPENROAD   := openroad -exit -no_init
 FLOW_STEPS := floorplan taps pdn place route fill gates
 ROUTED     := $(BUILD)/block/6_final.gds
