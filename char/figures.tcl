@@ -16,7 +16,8 @@ proc char::figure_rows {cell data tables limits slew_ns} {
     }
     lappend rows [list "Input slew of the point" ns [number $slew_ns]]
     dict for {arc table} $tables {
-        set pin [lindex $arc 0]
+        lassign $arc pin output
+        set from [expr {[llength [cell_outputs $cell]] > 1 ? "$pin to $output" : $pin}]
         foreach {name edge figure unit} {
             "Rise delay"  rise delay  ns
             "Fall delay"  fall delay  ns
@@ -28,7 +29,7 @@ proc char::figure_rows {cell data tables limits slew_ns} {
             if {![dict exists $table [list $edge $i $j]]} {
                 error "char: $cell has no $edge entry from $pin at the specify point $i $j"
             }
-            lappend rows [list "$name from $pin" $unit [number [dict get $table [list $edge $i $j] $figure]]]
+            lappend rows [list "$name from $from" $unit [number [dict get $table [list $edge $i $j] $figure]]]
         }
     }
     lappend rows [list max_capacitance fF [number [dict get $limits capacitance]]] \

@@ -260,10 +260,25 @@ proc related {text header pin} {
     error "no $header group related to $pin"
 }
 
+# Output pin groups of a cell, in order
+proc output_groups {body} {
+    set found {}
+    foreach {-> pin} [regexp -all -inline {\mpin \((\w+)\)} $body] {
+        set block [group $body "pin ($pin)"]
+        if {[attribute $block direction] eq "output"} {
+            lappend found $block
+        }
+    }
+    return $found
+}
+
 proc liberty_figure {corner name figure} {
     set text   [liberty $corner]
     set body   [cell $corner $name]
-    set output [group $body "pin (Y)"]
+    set output [lindex [output_groups $body] 0]
+    if {[regexp {^(.* from \w+) to (\w+)$} $figure -> figure pin]} {
+        set output [group $body "pin ($pin)"]
+    }
     switch -regexp -matchvar match -- $figure {
         {^Capacitance of (\w+)$} {
             return [attribute [group $body "pin ([lindex $match 1])"] capacitance]
@@ -334,6 +349,10 @@ test liberty-6.6 {the buffer figures table gives the committed Liberty figures} 
 test liberty-6.7 {the XOR figures table gives the committed Liberty figures} -body {
     figures_against_liberty dsm_xor2_2
 } -result {21 {}}
+
+test liberty-6.8 {the adder figures table gives the committed Liberty figures, both outputs} -body {
+    figures_against_liberty dsm_fa_2
+} -result {50 {}}
 
 test liberty-6.4 {a figure the reader does not know fails} -body {
     liberty_figure tt_025C_0v50 dsm_inv_2 "Rise delay to A"
