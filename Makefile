@@ -2,7 +2,8 @@
 # Makefile  Build and check of the dsm library
 # =============================================================================
 
-CELLS    := dsm_inv_2 dsm_tap_1 dsm_tie_1 dsm_xnor2_2 dsm_and2_2 dsm_fill_1 dsm_buf_4 dsm_xor2_2
+CELLS    := dsm_inv_2 dsm_tap_1 dsm_tie_1 dsm_xnor2_2 dsm_and2_2 dsm_fill_1 dsm_buf_4 dsm_xor2_2 \
+            dsm_fa_2
 BUILD    := build
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC    := magic -dnull -noconsole -rcfile $(MAGICRC)
