@@ -22,12 +22,11 @@ namespace eval char {
     # R10 of the design review. A sign line A of the multiplier feeds pin B of
     # seven XNORs and two XORs, which form the group's top bit complemented,
     # and one adder input. A sink pin of * is the cell's largest input. The
-    # wire is that of the sign line A[1] of the routed Booth selection,
-    # 17.324 fF in OpenSTA's report_net with the OpenRCX parasitics of
-    # make block.
+    # wire is that of the sign line A[2] of the routed multiplier, 29.983 fF
+    # in OpenSTA's report_net with the OpenRCX parasitics of make block.
     variable heaviest_net {
         sinks       {{dsm_xnor2_2 B 7} {dsm_xor2_2 B 2} {dsm_fa_2 * 1}}
-        wire_ff     17.324
+        wire_ff     29.983
         wire_margin 1.5
     }
 

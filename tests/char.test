@@ -420,11 +420,11 @@ test char-6.6 {a heaviest net without its sink capacitance fails} -body {
     char::heaviest_load {dsm_inv_2,A 4.4486}
 } -returnCodes error -result {char: no capacitance measured for dsm_xnor2_2 B, a sink of the heaviest net}
 
-# 7 x 2.0 + 2 x 1.5 + 3.5 + 1.5 x 17.324 fF
+# 7 x 2.0 + 2 x 1.5 + 3.5 + 1.5 x 29.983 fF
 test char-6.7 {the heaviest net is seven XNOR and two XOR B inputs, the largest adder input and one and a half wires} -body {
     char::number [char::heaviest_load {dsm_inv_2,A 4.4486 dsm_xnor2_2,A 3.0 dsm_xnor2_2,B 2.0
         dsm_xor2_2,A 2.5 dsm_xor2_2,B 1.5 dsm_fa_2,A 2.5 dsm_fa_2,B 3.0 dsm_fa_2,CI 3.5}]
-} -result 46.486
+} -result 65.475
 
 test char-6.13 {a sink of * takes the larger input in either order} -body {
     list [char::sink_capacitance {dsm_xnor2_2,A 2.0 dsm_xnor2_2,B 3.0} dsm_xnor2_2 *] \

@@ -267,12 +267,12 @@ test mult-4.3 {one input past the limit on its own fails} -body {
     mult_netlist::tie_outputs {40.0 124.52} 124.51
 } -returnCodes error -result {mult: one input of 124.52 fF is past the tie limit of 124.51 fF}
 
-# The index top of 124.51 fF holds 1.5 x 17.324 fF of wire, so 98.524 fF of pins.
+# The index top of 124.51 fF holds 1.5 x 29.983 fF of wire, so 79.536 fF of pins.
 test mult-4.4 {the tie limit is the lesser of its max_capacitance and the index's pins, in either order} -body {
-    list [mult_netlist::tie_limit [probe_liberty 124.51 {{dsm_tie_1 LO max_capacitance 90.0}}] LO] \
-         [format %.3f [mult_netlist::tie_limit [probe_liberty 124.51 {{dsm_tie_1 LO max_capacitance 110.0}}] LO]] \
+    list [mult_netlist::tie_limit [probe_liberty 124.51 {{dsm_tie_1 LO max_capacitance 70.0}}] LO] \
+         [format %.3f [mult_netlist::tie_limit [probe_liberty 124.51 {{dsm_tie_1 LO max_capacitance 90.0}}] LO]] \
          [format %.3f [mult_netlist::tie_limit [probe_liberty 124.51 {}] HI]]
-} -result {90.0 98.524 98.524}
+} -result {70.0 79.536 79.536}
 
 test mult-4.7 {an index top inside the wire allowance fails} -body {
     mult_netlist::tie_limit [probe_liberty 25.0 {}] HI

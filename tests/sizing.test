@@ -192,9 +192,9 @@ proc bench_misses {name} {
 # Cells
 # -----------------------------------------------------------------------------
 
-test sizing-1.1 {the bounds files name the five logic cells} -body {
+test sizing-1.1 {the bounds files name the six logic cells} -body {
     set names
-} -result {dsm_and2_2 dsm_buf_4 dsm_inv_2 dsm_xnor2_2 dsm_xor2_2}
+} -result {dsm_and2_2 dsm_buf_4 dsm_fa_2 dsm_inv_2 dsm_xnor2_2 dsm_xor2_2}
 
 test sizing-1.2 {bounds without a table fail, naming the cell} -body {
     sizing::cell probe_short [dict remove [dict get $sizing::cells dsm_inv_2] table]
@@ -229,7 +229,7 @@ test sizing-1.7 {every rule corner is one of the five} -body {
             set corner
         }
     }
-} -result {{} {} {} {} {}}
+} -result {{} {} {} {} {} {}}
 
 test sizing-1.8 {a drive bench without its corners fails, naming the cell} -body {
     set spec [dict get $sizing::cells dsm_and2_2]
@@ -524,7 +524,7 @@ test sizing-8.4 {the committed decks name the kit through PDK_ROOT and no machin
              [regexp {/(opt|home|work|tmp|root|usr)/} $text] \
              [expr {[string first $::env(PDK_ROOT) $text] >= 0}]
     }
-} -result {{1 0 0} {1 0 0} {1 0 0} {1 0 0} {1 0 0}}
+} -result {{1 0 0} {1 0 0} {1 0 0} {1 0 0} {1 0 0} {1 0 0}}
 
 test sizing-8.5 {each deck alters its swept parameter and prints every figure read} -body {
     lmap name $names {
@@ -538,7 +538,7 @@ test sizing-8.5 {each deck alters its swept parameter and prints every figure re
         }]
         list [regexp -line $alter $text] [regexp -line {^[ \t]*echo "width = \$width"$} $text] $missing
     }
-} -result {{1 1 {}} {1 1 {}} {1 1 {}} {1 1 {}} {1 1 {}}}
+} -result {{1 1 {}} {1 1 {}} {1 1 {}} {1 1 {}} {1 1 {}} {1 1 {}}}
 
 test sizing-8.6 {a deck without its foreach line fails} -body {
     set text [regsub -line {^foreach width .*$} [deck_text dsm_inv_2] {}]
@@ -587,7 +587,8 @@ test sizing-8.12 {the drive decks name the kit through PDK_ROOT and set cases, s
             [regexp -line {^set cases  = \( .+ \)$} $text] \
             [regexp -line {^set widths = \( .+ \)$} $text]
     }
-} -result {{dsm_and2_2 1 0 1 1 1} {dsm_buf_4 1 0 1 1 1} {dsm_xnor2_2 1 0 1 1 1} {dsm_xor2_2 1 0 1 1 1}}
+} -result {{dsm_and2_2 1 0 1 1 1} {dsm_buf_4 1 0 1 1 1} {dsm_fa_2 1 0 1 1 1}\
+    {dsm_xnor2_2 1 0 1 1 1} {dsm_xor2_2 1 0 1 1 1}}
 
 # -----------------------------------------------------------------------------
 # A deck that never switches
@@ -859,8 +860,8 @@ test sizing-10.1 {the committed tables read back, one width and full levels at e
         list $name [lsort -unique [lmap {corner row} $rows {dict get $row width}]] \
             [lsort -unique [lmap {corner row} $rows {dict get $row full}]]
     }
-} -result {{dsm_and2_2 1.080 yes} {dsm_buf_4 0.840 yes} {dsm_inv_2 1.200 yes} {dsm_xnor2_2 1.320 yes}\
-    {dsm_xor2_2 0.420 yes}}
+} -result {{dsm_and2_2 1.080 yes} {dsm_buf_4 0.840 yes} {dsm_fa_2 0.420 yes} {dsm_inv_2 1.200 yes}\
+    {dsm_xnor2_2 1.320 yes} {dsm_xor2_2 0.420 yes}}
 
 test sizing-10.2 {a table without its ss row fails} -body {
     sizing::read_table dsm_inv_2 [regsub -line {^ss .*$} [table_text dsm_inv_2] {}]
@@ -1017,6 +1018,18 @@ test sizing-12.14 {dsm_buf_4, the bench circuit is the schematic's} -body {
 
 test sizing-12.15 {dsm_xor2_2, the bench circuit is the schematic's} -body {
     bench_misses dsm_xor2_2
+} -result {}
+
+test sizing-12.16 {dsm_fa_2, the schematic carries the widths of the table and bounds} -body {
+    schematic_misses dsm_fa_2
+} -result {}
+
+test sizing-12.17 {dsm_fa_2, the layout carries the widths of the table and bounds} -body {
+    layout_misses dsm_fa_2
+} -result {}
+
+test sizing-12.18 {dsm_fa_2, the bench circuit is the schematic's} -body {
+    bench_misses dsm_fa_2
 } -result {}
 
 

@@ -76,13 +76,14 @@ proc check::greatest_delays {text cells} {
     return $delays
 }
 
-# Instances of the gate-level netlist as {kind name {pin net ...}}
+# Instances of the gate-level netlist as {kind name {pin net ...}}. A routed
+# netlist escapes the bits of a bus, as \A[0], so the escape is dropped.
 proc check::instances {text} {
     set found {}
     foreach {-> kind name pins} [regexp -all -inline {\n\s*(dsm_\w+)\s+(\w+)\s*\(([^;]*)\);} $text] {
         set connections {}
         foreach {-> pin net} [regexp -all -inline {\.(\w+)\(([^)]*)\)} $pins] {
-            dict set connections $pin [string trim $net]
+            dict set connections $pin [string trimleft [string trim $net] \\]
         }
         lappend found [list $kind $name $connections]
     }
