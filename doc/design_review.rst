@@ -51,11 +51,12 @@ The review's findings are listed below.
      - high
      - Every row cell has a stated role in the block, and spares and port diodes
        carry ``keep``.
-     - The signoff check ``routed`` on the Booth selection, in every CI run. It
-       finds each of the eight row cells of this release in the block as now
+     - The signoff check ``routed`` on the Booth multiplier, in every CI run.
+       It finds each of the nine row cells of this release in the block as now
        drawn: ``dsm_inv_2`` for B, ``dsm_buf_4`` on the A, B and C lines,
        ``dsm_xnor2_2``, ``dsm_xor2_2`` and ``dsm_and2_2`` in the encoder and
-       selection, ``dsm_tie_1`` for MR[-1], ``dsm_tap_1`` from tap insertion and
+       selection, ``dsm_fa_2`` in the tree and the final adder, ``dsm_tie_1``
+       for MR[-1] and the constants, ``dsm_tap_1`` from tap insertion and
        ``dsm_fill_1`` from filler placement.
    * - R3
      - The CI run fits 60 minutes on 8 cores only.
@@ -89,7 +90,13 @@ The review's findings are listed below.
        inputs.
      - medium
      - The inner nodes are !S and !CO.
-     - The signoff check ``logic`` on ``dsm_fa_2``, in step 6.
+     - The signoff check ``logic`` passes on ``dsm_fa_2`` at tt and ss in
+       ``make signoff``, S and CO against the Verilog model and the Liberty
+       function, and the fault ``fa_carry_cut``, which cuts CON, is caught by
+       ``logic`` on CO (26 of 29 steps differ). ``make mult`` and ``make block``
+       run all 65,536 products of the multiplier's 40 chained adders in
+       Icarus, and ``make corners`` gives ``fa2_full`` at least 99.95 % at the
+       five corners.
    * - R6
      - A fault build that extracts stops at its own LVS mismatch, and a fault with
        no build leaves the clean GDS in place.
@@ -138,15 +145,17 @@ The review's findings are listed below.
        that load, and bits 7 and 8 share one AND for B and MD[7].
      - The characteriser sets the top load at or above the heaviest net and
        raises the top slew until it covers the slowest output slew at the top
-       load. The heaviest net counts its nine XNOR sinks at the measured pin B
-       of dsm_xnor2_2, where the Booth netlist puts the sign lines, and the wire
-       at 1.5 times the routed wire of A[1] (124.51 fF). ``tests/liberty.test``
-       (limits at the table edges) holds both in the committed Liberty. The
-       index and its reasons are in the dsm Library Datasheet, section 4.
-       ``make block`` prints the worst ratio of a routed net's load to
-       ``max_capacitance`` at either corner: 0.908, on the sign line A[1]
-       (g1_sign/Y) at tt. The Booth netlist shares one AND for B and MD[7] in
-       bits 7 and 8, so that no MD line feeds more than eight ANDs.
+       load. The heaviest net counts the sinks of a sign line of the
+       multiplier, pin B of seven XNORs and two XORs and the largest
+       ``dsm_fa_2`` input, and the wire at 1.5 times the routed wire of A[2] in
+       the multiplier (119.83 fF). ``tests/liberty.test`` (limits at the table
+       edges) holds both in the committed Liberty. The index and its reasons
+       are in the dsm Library Datasheet, section 4. The first routed
+       multiplier, on the Booth selection's wire, failed the flow's capacitance
+       gate on A[2] at 104.857 fF against 100.85 fF, and the index took the
+       multiplier's wire. ``make block`` now prints a worst ratio of 0.875, on
+       A[2] (g2_sign/Y) at tt. The Booth netlist shares one AND for B and MD[7]
+       in bits 7 and 8, so that no MD line feeds more than eight ANDs.
    * - R11
      - Row cells added after the first routed block are missing from it, and
        ``routed`` fails for each.
@@ -154,7 +163,9 @@ The review's findings are listed below.
      - Each landing puts its new row cell into the block in its role, and a role
        that comes later stands in ``signoff/pending`` as ``dsm:routed:uses/CELL``.
      - The signoff check ``routed``, from step 4 on. Step 5 put ``dsm_buf_4`` and
-       ``dsm_xor2_2`` into the Booth selection in their roles.
+       ``dsm_xor2_2`` into the Booth selection in their roles, and step 6 puts
+       ``dsm_fa_2`` into the multiplier's tree and final adder, which
+       ``routed`` passes with every row cell used.
    * - R12
      - Gaps of one or two sites break the n-well spacing of 1.27 um, so no placed
        row of central cells passes DRC without a filler.
@@ -162,7 +173,7 @@ The review's findings are listed below.
      - ``dsm_fill_1`` is drawn before the central cells route, as the one cell
        that comes ahead of its step.
      - ``dsm_fill_1`` is drawn, and the signoff checks ``drc`` and ``abutment``
-       (every pair of the eight cells in every flip) pass on it in every CI run.
+       (every pair of the nine cells in every flip) pass on it in every CI run.
        The check ``routed`` on the routed block comes with the second part of
        step 4.
 

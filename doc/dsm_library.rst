@@ -10,9 +10,9 @@ dsm Library Datasheet
 
 The dsm library holds SKY130 standard cells for a 0.5 V supply, drawn for the
 critical path of a near-threshold multiply-accumulate block. This release holds
-eight cells: the inverter dsm_inv_2, the buffer dsm_buf_4, the pass-transistor cells
-dsm_xnor2_2 and dsm_and2_2, the XOR dsm_xor2_2, the tap dsm_tap_1, the tie dsm_tie_1
-and the filler dsm_fill_1. The number at the end of a logic cell's name is its drive
+nine cells: the inverter dsm_inv_2, the buffer dsm_buf_4, the pass-transistor cells
+dsm_xnor2_2 and dsm_and2_2, the XOR dsm_xor2_2, the full adder dsm_fa_2, the tap
+dsm_tap_1, the tie dsm_tie_1 and the filler dsm_fill_1. The number at the end of a logic cell's name is its drive
 under the rule of section 10. Each cell has the views listed below.
 
 ============  =====================================  ==============================
@@ -93,12 +93,11 @@ that, and both stop once the last stage has settled.
 
 The load index is shared by both corners. Its five points are geometric, with four
 dsm_inv_2 inputs in the middle and a ratio of at least 2. The top must cover the
-heaviest net of the MAC, a sign line A, which feeds nine XNOR inputs and one adder
-input (the architecture, section 7). Each XNOR sink counts as pin B of
-dsm_xnor2_2, on which the Booth netlist puts every select and sign line. Until the
-adder is drawn, its sink counts as the largest input of the library, pin A of
-dsm_xnor2_2. The wire is that of the sign line A[1] in the routed Booth selection,
-at a margin of 1.5.
+heaviest net of the MAC, a sign line A, which feeds pin B of seven XNORs and two
+XORs and one adder input in the Booth multiplier (the architecture, section 7, and
+finding R10). The two XORs form the complemented top bit of the group. The adder
+sink counts as the largest input of dsm_fa_2, and the wire is that of the sign line
+A[2] in the routed multiplier, at a margin of 1.5.
 
 The figures of the load index are listed below. They come from ``make lib`` and are
 printed in the header of each Liberty file, except the wire, which is OpenSTA's
@@ -109,19 +108,21 @@ Item                               Value (fF)
 =================================  ===========================================
 One dsm_inv_2 input at tt          4.4486
 dsm_xnor2_2 input B at tt          9.4387
-Largest input, dsm_xnor2_2 A       13.579
-Routed wire of A[1]                17.324
-Heaviest net                       124.51 = 9 x 9.4387 + 13.579 + 1.5 x 17.324
-Load index                         2.5431, 6.7270, 17.795, 47.071, 124.51
-``max_capacitance``                124.51, the top of the index
+dsm_xor2_2 input B at tt           2.4608
+Largest adder input, dsm_fa_2 A    3.8668
+Routed wire of A[2]                29.983
+Heaviest net                       119.83 = 7 x 9.4387 + 2 x 2.4608 + 3.8668
+                                   + 1.5 x 29.983
+Load index                         2.6424, 6.8571, 17.795, 46.178, 119.83
+``max_capacitance``                119.83, the top of the index
 =================================  ===========================================
 
-The heaviest net grew from 49.279 fF in the previous release, because the XNOR was
-sized to the drive rule and its B input rose from 2.41 to 9.44 fF, and because the
-routed wire of the sign line, with its output port, is 17.324 fF against the 5 fF
-that the index assumed before a block was routed. The routed A[1] carries
-113.107 fF at tt, 0.908 of ``max_capacitance``, the worst ratio that ``make block``
-prints.
+The first routed multiplier, on the index of the Booth selection (100.85 fF with
+the adder's sink and the selection's 17.324 fF of wire), loaded A[2] with
+104.857 fF, past ``max_capacitance``, and the flow's capacitance gate failed, as
+finding R10 foresaw. The index now takes the multiplier's wire. The routed A[2]
+carries 104.857 fF at tt, 0.875 of ``max_capacitance``, the worst ratio that ``make
+block`` prints.
 
 4.2 Input Slews
 ~~~~~~~~~~~~~~~
@@ -168,13 +169,13 @@ Item                        tt_025C_0v50 (ns)                 ss_025C_0v50 (ns)
 ==========================  ================================  ================================
 Reference slew              132.53                            403.80
 Reference delay             171.91                            567.12
-Slower dsm_inv_2 edge at    1218.1                            4028.5
+Slower dsm_inv_2 edge at    1173.2                            3880.0
 the top load
-First top                   1827.2 = 1.25 x 1.2 x 1218.1      6042.8 = 1.25 x 1.2 x 4028.5
-Slowest output slew there   1295                              4058
-Slew index                  9.6132, 35.694, 132.53,           26.983, 104.38, 403.80,
-                            492.11, 1827.2                    1562.1, 6042.8
-``max_transition``          1827.2                            6042.8
+First top                   1759.8 = 1.25 x 1.2 x 1173.2      5820.1 = 1.25 x 1.2 x 3880.0
+Slowest output slew there   1248                              3910
+Slew index                  9.9815, 36.372, 132.53,           28.016, 106.36, 403.80,
+                            482.94, 1759.8                    1533.0, 5820.1
+``max_transition``          1759.8                            5820.1
 ==========================  ================================  ================================
 
 The middle point is the reference slew, so the entries at the specify point do not
@@ -233,14 +234,17 @@ dsm_buf_4        3.0036      216.61      248.56      109.53      6.1227
 dsm_xnor2_2      13.579      357.70      255.90      315.09      17.926
 dsm_xor2_2       4.0906      496.12      491.47      198.38      7.6747
 dsm_and2_2       3.5638      292.13      360.85      231.18      11.611
+dsm_fa_2         3.8668      788.74      823.06      198.86      14.778
 ===============  ==========  ==========  ==========  ==========  ==========
 
 Sized to the drive rule, the XNOR's slowest arc, from B, is 1.5 times the inverter's
 rise delay, against 2.8 times before, at the price of 2.7 times its area and 3.3
-times its largest input capacitance. The XOR is the slowest cell at the specify
-point, because its core keeps the least widths and its output inverter waits for
-the core's pass node. Its drive ratio stays within the rule, since the output
-inverter alone sets the slope against the load.
+times its largest input capacitance. The XOR is the slowest two-input cell at the
+specify point, because its core keeps the least widths and its output inverter waits
+for the core's pass node. The full adder's arcs to S pass two such cores and its
+arcs to CO the carry multiplexer, so they take 1.5 to 1.7 times the XOR's delays.
+For dsm_fa_2 the table gives, over its six arcs, the larger delay and rise slew and
+the greatest leakage.
 
 8. Checks of the Figures
 ------------------------
@@ -347,18 +351,26 @@ side state of one arc, edge and corner.
    :start-after: .. table-start
    :end-before: .. table-end
 
-Every logic cell meets the rule in the run of this release. The worst ratio of each
-cell is listed below, from the same table.
+Every logic cell but dsm_fa_2 meets the rule in the run of this release. The worst
+ratio of each cell is listed below, from the same table.
 
 ===============  =====  ======  =======================
 Cell             Drive  Limit   Worst ratio
 ===============  =====  ======  =======================
 dsm_inv_2        2      1.250   1.000, the reference
-dsm_buf_4        4      0.625   0.579, A to Y fall, tt
-dsm_xnor2_2      2      1.250   1.139, A to Y fall, tt
-dsm_xor2_2       2      1.250   1.164, B to Y fall, tt
-dsm_and2_2       2      1.250   1.197, A to Y fall, ss
+dsm_buf_4        4      0.625   0.584, A to Y fall, tt
+dsm_xnor2_2      2      1.250   1.137, A to Y fall, tt
+dsm_xor2_2       2      1.250   1.171, B to Y fall, tt
+dsm_and2_2       2      1.250   1.196, A to Y fall, ss
+dsm_fa_2         2      1.250   1.412, A to CO fall, tt, missed
 ===============  =====  ======  =======================
+
+dsm_fa_2 stands in ``signoff/pending`` as ``plan:drive:dsm_fa_2``. Its sizing
+bench gave 1.182, because the bench's schematic has no junction areas, so the
+carry multiplexer is still to be sized against the extracted cell (dsm_fa_2
+datasheet, section 4). The ratios of the other cells moved by up to 0.007 from the
+previous release's, because the top two loads of the index, between which the
+slope is taken, moved with the heaviest net.
 
 The falling edge is the harder one for every cell, because dsm_inv_2 has 2.40 um of
 nfet against 0.84 um of pfet. Read from the tables of the previous release's

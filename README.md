@@ -6,10 +6,10 @@ Magic Tcl procedure on a 5.44 um row of `dsm_site`, has a hand-written CDL schem
 and its LEF is written by Magic from the layout. Logic uses the lvt nfet and the
 standard pfet of the kit at L = 0.15 um and at least 0.42 um wide.
 
-This release holds the row template and eight cells, with Liberty at two corners
+This release holds the row template and nine cells, with Liberty at two corners
 and a Verilog model of each cell from the project's own characteriser, and the
-first block on them, the Booth selection of the MAC, in gate-level Verilog and
-placed and routed on rows of `dsm_site`. The number at the end of a cell name is
+8 x 8 Booth multiplier of the MAC on them, in gate-level Verilog and placed and
+routed on rows of `dsm_site`. The number at the end of a cell name is
 its drive under the rule of the library datasheet, `doc/dsm_library.rst`.
 
 | Cell          | Function                        | Size (sites) |
@@ -19,6 +19,7 @@ its drive under the rule of the library datasheet, `doc/dsm_library.rst`.
 | `dsm_xnor2_2` | Y = !(A ^ B), pass transistors  | 19           |
 | `dsm_xor2_2`  | Y = A ^ B, XNOR core, inverter  | 9            |
 | `dsm_and2_2`  | Y = A & B, pass transistors     | 11           |
+| `dsm_fa_2`    | S, CO of A + B + CI, full adder | 20           |
 | `dsm_tap_1`   | well ties, end cap              | 2            |
 | `dsm_tie_1`   | HI = 1, LO = 0                  | 4            |
 | `dsm_fill_1`  | filler, rails and wells only    | 1            |
@@ -28,8 +29,8 @@ its drive under the rule of the library datasheet, `doc/dsm_library.rst`.
 On a fresh machine, from the repository root:
 
     make all      # layouts, extracted netlists, LEF, Liberty, Verilog and the routed block under build/
-    make check    # tcltest suites, five-corner bench runs, sizing, the Booth block
-                  # in Icarus, then signoff run signoff/dsm.toml
+    make check    # tcltest suites, five-corner bench runs, sizing, the Booth selection
+                  # and the multiplier in Icarus, then signoff run signoff/dsm.toml
 
 `make check` ends with the last line of `signoff`. Only `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`, the list of
@@ -47,7 +48,7 @@ schematics, the LEF and the specification rows, and these tools.
 | ngspice             | benches, sizing, corner runs and characterisation       |
 | KLayout             | the kit's DRC deck inside signoff                       |
 | OpenROAD            | the block flow, and tap placement runs for the tap datasheet |
-| Icarus Verilog      | every operand pair of the Booth block, with specify     |
+| Icarus Verilog      | every operand pair of the Booth blocks, with specify    |
 | tclsh and tcltest   | drivers and unit tests                                  |
 | make                | the build                                               |
 
