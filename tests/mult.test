@@ -330,6 +330,11 @@ test mult-5.4 {a file with no record fails} -body {
     mult_check::directed "# only a comment\n"
 } -returnCodes error -result {mult: no directed record}
 
+test mult-5.8 {an output without one of the records fails and names it} -body {
+    set records [lrange [directed_records] 0 1]
+    mult_check::directed_in_output $records "[dict get [lindex $records 0] line]\n"
+} -returnCodes error -match glob -result {mult: directed records not in the output: MR * MD *}
+
 # The product bits come from a small Icarus run of the generated netlist with
 # the cells' Verilog models, as the check runs every pair.
 proc directed_run {netlist folder} {

@@ -163,17 +163,10 @@ proc mult_check::directed {text} {
 
 # Each directed record must appear in the bench output as it is written
 proc mult_check::directed_in_output {records text} {
-    set lines [split $text \n]
-    set missing {}
-    foreach record $records {
-        if {[lsearch -exact $lines [dict get $record line]] < 0} {
-            lappend missing [format "MR %02x MD %02x" [dict get $record mr] [dict get $record md]]
-        }
+    if {[catch {check::directed_in_output $records $text} result]} {
+        error [regsub {^check: } $result "mult: "]
     }
-    if {[llength $missing]} {
-        error "mult: directed records not in the output: [join $missing {, }]"
-    }
-    return [llength $records]
+    return $result
 }
 
 # The hex pairs of the records, one a line, for the bench's +pairs
