@@ -297,38 +297,41 @@ check ``arcs`` confirms.
 
 The library and its first block must be rebuilt and checked within 60 minutes on a
 machine of 2 cores. The run below is ``taskset -c 0,1 bash .ci/run`` on a clean
-clone of commit 451368d with an empty HOME, on 21 December 2026, with ``nproc``
-giving 2. Other jobs ran on the machine's remaining six cores during the run, so the
-figures are upper bounds for a quiet machine. Each figure is the wall time that the
-stage printed, and the previous column is the same run on commit ed61a7c.
+clone of commit 24bd578 with an empty HOME, on 21 December 2026, with ``nproc``
+giving 2. Other jobs ran on the machine's remaining six cores during part of the
+run, so the figures are upper bounds for a quiet machine. Each figure is the wall
+time that the stage printed. The previous column is the run of commit 451368d, with
+eight cells and the Booth selection as the routed block.
 
 ==================================  ==========  ==========  =====================
-Stage                               Wall (s)    ed61a7c     Plan, release (min)
+Stage                               Wall (s)    451368d     Plan, release (min)
 ==================================  ==========  ==========  =====================
-Packages and tools                  8           12
-``make all``                        480         724
-of which characterisation (lib)     391         624         18
-of which the routed block           71          80          3
-``make test``, tcltest suites       91          85          3
-``make corners``                    148         132         3
-``make sizing``                     366         466         5
-``make booth``                      20          21
-``make signoff``                    68          69          6
-Whole run                           1181        1509        53
+Packages and tools                  4           8
+``make all``                        1000        480
+of which characterisation (lib)     922         391         18
+of which the routed block           61          71          3
+``make test``, tcltest suites       75          91          3
+``make corners``                    140         148         3
+``make sizing``                     419         366         5
+``make booth``                      13          20
+``make mult``                       7
+``make signoff``                    103         68          6
+Whole run                           1761        1181        53
 ==================================  ==========  ==========  =====================
 
-The characteriser made 32 ngspice runs: a reference chain, six pin decks and a
-top-load run of dsm_inv_2 at each corner, and one round of eight arc decks at each
-corner (section 4.2). The sizing driver made 35 runs: a levels run of each logic
-cell at five corners, a first drive scan of the four sized cells at tt and ss, and a
-second scan at ss for dsm_xnor2_2 and dsm_buf_4, each of one width. The drive scans
-stop at the first width within the bound, so they ran 69 transients of the drive
-benches where the sweeps of ed61a7c ran 248. The levels runs now take about half of
-the stage. Each of the 35 runs first reads the models, which took 14 s for a deck of
-one device run alone on this machine, so the stage is still past its plan of 5
-minutes. The routed block's stage
-includes its 65,536 operand pairs in Icarus on the routed netlist, and ``make booth``
-runs them on the gate-level netlist.
+The characteriser made 55 ngspice runs: a reference chain, seven pin decks and a
+top-load run of dsm_inv_2 at each corner, one round of fourteen arc decks at each
+corner (section 4.2), and a second window for the nine arc decks of dsm_fa_2 whose
+slowest points had not settled in the first. The stage took 15.4 minutes, inside its
+plan of 18. dsm_fa_2 alone adds six arcs, three of them over four side states, and
+more than doubles the stage. The sizing driver made 42 runs: a levels run of each
+logic cell at five corners, a first drive scan of the five sized cells at tt and
+ss, and a second scan at ss for dsm_xnor2_2 and dsm_buf_4. The levels runs take
+about half of the stage, and each run first reads the models, which took 14 s for a
+deck of one device run alone on this machine, so the stage is past its plan of 5
+minutes. The routed block's stage includes its 65,536 operand pairs in Icarus on
+the routed netlist, and ``make booth`` and ``make mult`` run theirs on the
+gate-level netlists.
 
 10. Drive
 ---------
